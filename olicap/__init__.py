@@ -1,0 +1,1 @@
+"""Matched-layout primitives and a SAR ADC on open PDKs."""

@@ -1,0 +1,40 @@
+"""Writes every primitive's layout, subcircuit and declaration into a build folder."""
+
+import argparse
+import pathlib
+
+from olicap import kits
+from olicap.primitives import guard_ring, mim_array
+
+MSB_GROUPS = [("B32", 32), ("B16", 16), ("B8", 8), ("B4", 4), ("B2", 2), ("B1", 1), ("SPARE", 1)]
+LSB_GROUPS = [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)]
+
+
+def cells(kit_name):
+    kit = kits.load(kit_name)
+    return [
+        mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),
+        mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4),
+        guard_ring.generate(kit, "guard_ring", 10.0, 10.0, "ptap"),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m olicap.build")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("names", nargs="*", help="cells to write; all when none is named")
+    options = parser.parse_args(argv)
+    out = pathlib.Path(options.out)
+    made = cells(options.kit)
+    unknown = set(options.names) - {cell.name for cell in made}
+    if unknown:
+        parser.error(f"no cell named {', '.join(sorted(unknown))}")
+    for cell in made:
+        if not options.names or cell.name in options.names:
+            cell.write(out / "gds", out / "spice")
+            print(f"{cell.name}: {out / 'gds' / cell.name}.gds")
+
+
+if __name__ == "__main__":
+    main()

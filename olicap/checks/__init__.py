@@ -1,0 +1,1 @@
+"""Layout checks of our own, for what signoff does not judge."""

@@ -1,0 +1,62 @@
+"""A cell on klayout.db with drawing calls in um."""
+
+import klayout.db as kdb
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+class Canvas:
+    """One top cell of a fresh layout, drawn in um on the kit's layers."""
+
+    def __init__(self, kit, name):
+        self.kit = kit
+        self.layout = kdb.Layout()
+        self.layout.dbu = kit.DBU
+        self.cell = self.layout.create_cell(name)
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            number, datatype = self.kit.LAYERS[name]
+            self._layers[name] = self.layout.layer(number, datatype)
+        return self._layers[name]
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise ValueError(f"empty box on {layer}: {x0} {y0} {x1} {y1}")
+        self.cell.shapes(self.layer(layer)).insert(kdb.DBox(x0, y0, x1, y1))
+
+    def cut(self, name, x, y):
+        """One square cut centred on (x, y)."""
+        half = self.kit.CUTS[name]["size"] / 2
+        x, y = snap(x), snap(y)
+        self.box(name, x - half, y - half, x + half, y + half)
+
+    def cuts_along(self, name, x0, y0, x1, y1, pitch=None):
+        """As many cuts as fit in a row or column between two centres, at least one."""
+        rule = self.kit.CUTS[name]
+        pitch = pitch or rule["size"] + rule["space"]
+        length = max(abs(x1 - x0), abs(y1 - y0))
+        count = int(length / pitch + 1e-9) + 1
+        step = length / (count - 1) if count > 1 else 0
+        for index in range(count):
+            offset = index * step
+            if abs(x1 - x0) >= abs(y1 - y0):
+                self.cut(name, min(x0, x1) + offset, y0)
+            else:
+                self.cut(name, x0, min(y0, y1) + offset)
+        return count
+
+    def pin(self, metal, text, x0, y0, x1, y1):
+        """A port: pin shape on the metal's pin layer and its label at the centre."""
+        self.box(metal, x0, y0, x1, y1)
+        self.box(f"{metal}.pin", x0, y0, x1, y1)
+        centre = kdb.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        self.cell.shapes(self.layer(f"{metal}.label")).insert(kdb.DText(text, centre))
+
+    def write(self, path):
+        self.layout.write(str(path))

@@ -1,0 +1,93 @@
+"""SKY130 layers, rules and device names, in um."""
+
+NAME = "sky130"
+DBU = 0.001
+
+# GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "psdm": (94, 20),
+    "nsdm": (93, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "li1.pin": (67, 16),
+    "li1.label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.pin": (68, 16),
+    "met1.label": (68, 5),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2.pin": (69, 16),
+    "met2.label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.pin": (70, 16),
+    "met3.label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.pin": (71, 16),
+    "met4.label": (71, 5),
+    "capm": (89, 44),
+}
+
+# Cuts: size and the enclosure that the metals above and below need
+CUTS = {
+    "licon": {"size": 0.17, "space": 0.17, "below": "tap", "above": "li1"},
+    "mcon": {"size": 0.17, "space": 0.19, "below": "li1", "above": "met1"},
+    "via1": {"size": 0.15, "space": 0.17, "below": "met1", "above": "met2"},
+    "via2": {"size": 0.20, "space": 0.20, "below": "met2", "above": "met3"},
+    "via3": {"size": 0.20, "space": 0.20, "below": "met3", "above": "met4"},
+}
+
+RULES = {
+    # tap and implant
+    "tap.width": 0.15,
+    "tap.licon_enclosure": 0.12,
+    "psdm.tap_enclosure": 0.125,
+    "nsdm.tap_enclosure": 0.125,
+    "nwell.tap_enclosure": 0.18,
+    "nwell.width": 0.84,
+    # local interconnect and metals
+    "li1.width": 0.17,
+    "li1.licon_enclosure": 0.08,
+    "met1.width": 0.14,
+    "met1.space": 0.14,
+    "met1.mcon_enclosure": 0.06,
+    "met1.via1_enclosure": 0.055,
+    "met1.via1_end_enclosure": 0.085,
+    "met2.width": 0.14,
+    "met2.space": 0.14,
+    "met2.via1_enclosure": 0.055,
+    "met2.via1_end_enclosure": 0.085,
+    "met2.via2_enclosure": 0.04,
+    "met2.via2_end_enclosure": 0.085,
+    "met3.width": 0.30,
+    "met3.space": 0.30,
+    "met3.via2_enclosure": 0.065,
+    "met3.via3_enclosure": 0.09,
+    "met4.width": 0.30,
+    "met4.space": 0.30,
+    "met4.via3_enclosure": 0.065,
+    # MIM capacitor between met3 and met4
+    "capm.width": 1.0,
+    "capm.space": 0.84,
+    "capm.met3_enclosure": 0.14,
+    "capm.via3_enclosure": 0.14,
+    "capm.via3_space": 0.14,
+    "capm.via2_space": 0.10,
+    "capm.plate_space": 1.20,
+    "capm.other_met3_space": 1.34,
+}
+
+DEVICES = {
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+}
+
+# The metal that each cut lands on, for port labels
+PIN_LAYERS = ("li1", "met1", "met2", "met3", "met4")

@@ -1,0 +1,68 @@
+import re
+
+import pytest
+
+from olicap import build, kits
+from olicap.checks import rings
+from olicap.primitives import mim_array
+
+
+def centroid(grid, group):
+    places = [(row, column) for row, line in enumerate(grid) for column, value in enumerate(line) if value == group]
+    return (sum(row for row, _ in places) / len(places), sum(column for _, column in places) / len(places))
+
+
+@pytest.mark.parametrize("weights, rows, columns", [([32, 16, 8, 4, 2, 1, 1], 8, 8), ([4, 2, 1, 1], 2, 4)])
+def test_every_even_group_is_centred(weights, rows, columns):
+    grid = mim_array.centroid_order(weights, rows, columns)
+    for group, weight in enumerate(weights):
+        assert sum(line.count(group) for line in grid) == weight
+        if weight % 2 == 0:
+            assert centroid(grid, group) == pytest.approx(((rows - 1) / 2, (columns - 1) / 2))
+
+
+def test_odd_groups_sit_as_mirror_images():
+    grid = mim_array.centroid_order([32, 16, 8, 4, 2, 1, 1], 8, 8)
+    (first,) = [(row, column) for row in range(8) for column in range(8) if grid[row][column] == 5]
+    assert grid[7 - first[0]][7 - first[1]] == 6
+
+
+def test_odd_centre_unit_on_an_odd_grid():
+    grid = mim_array.centroid_order([4, 4, 1], 3, 3)
+    assert grid[1][1] == 2
+
+
+@pytest.mark.parametrize("weights, rows, columns, message", [
+    ([32, 16], 8, 8, "add up to 48"),
+    ([2.5, 1.5], 2, 2, "positive integers"),
+    ([0, 4], 2, 2, "positive integers"),
+])
+def test_bad_weights_fail(weights, rows, columns, message):
+    with pytest.raises(ValueError, match=message):
+        mim_array.centroid_order(weights, rows, columns)
+
+
+def test_subcircuit_lists_each_unit_once_and_no_multiplier(built):
+    text = (built / "spice" / "mim_msb.spice").read_text()
+    assert ".subckt mim_msb TOP B32 B16 B8 B4 B2 B1 SPARE REF" in text
+    units = re.findall(r"(?m)^XU\d+ TOP (\S+) sky130_fd_pr__cap_mim_m3_1 w=2 l=2$", text)
+    assert {port: units.count(port) for port in set(units)} == dict(build.MSB_GROUPS)
+    assert len(re.findall(r"(?m)^XD\d+ REF REF ", text)) == 36
+    assert not re.search(r"(?i)\bm\s*=", text)
+
+
+def test_unit_size_is_a_parameter(tmp_path):
+    drawn = mim_array.generate(kits.load("sky130"), "mim_big", [("A", 2), ("B", 2)], 2, 2, unit=3.0)
+    assert "w=3 l=3" in drawn.spice
+    drawn.write(tmp_path, tmp_path)
+    assert rings.check(tmp_path / "mim_big.gds") == []
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+        build.cells("nokit")
+
+
+def test_build_refuses_unknown_cell(tmp_path):
+    with pytest.raises(SystemExit):
+        build.main(["--out", str(tmp_path), "mim_none"])

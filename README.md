@@ -1,0 +1,42 @@
+# Olicap
+
+Olicap draws matched analog primitives on open PDKs and builds a fully differential 10-bit SAR
+ADC on SKY130 from them. Every layout and netlist is generated from Python source at each build,
+and every block is judged by `signoff`.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+    make          # builds every layout and netlist from source and signs off what exists
+    make test     # the project's tests
+
+Both install the Python packages in `pyproject.toml` first (klayout, gdstk, numpy, scipy, jinja2
+and pytest, all served by PyPI).
+
+The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen and KLayout,
+with the sky130A process kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last
+line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that
+failed is listed in `signoff/pending`, which holds every part of the specification that is not
+met or not built yet.
+
+## What exists
+
+| cell | kit | what it is |
+|---|---|---|
+| mim_msb | SKY130 | MSB array of the DAC: groups of 32, 16, 8, 4, 2 and 1 units and a spare unit on an 8 by 8 grid, in a dummy ring |
+| mim_lsb | SKY130 | LSB array: groups of 4, 2 and 1 units and the split capacitor's unit on a 2 by 4 grid, in a dummy ring |
+| guard_ring | SKY130 | a closed p-tap ring with contacts and continuous met1 |
+
+The unit is a 2.0 um by 2.0 um `sky130_fd_pr__cap_mim_m3_1`. The array generator takes any list
+of integer weights and a grid, and the unit size is a parameter.
+
+| command | what it does |
+|---|---|
+| `make layouts` | writes build/gds/CELL.gds, its ring declaration CELL.json and build/spice/CELL.spice |
+| `make rings` | `python3 -m olicap.checks.rings build/gds/*.gds`, the guard and dummy ring check |
+| `make signoff` | `signoff run` on every configuration in signoff/ |
+| `make test` | pytest |
+
+See doc/primitives.rst for the arrays and their measured figures, doc/design_review.rst for the
+review of the plan, and doc/ci_budget.rst for the time that CI takes.
