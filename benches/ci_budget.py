@@ -1,0 +1,87 @@
+"""Times each CI item that exists and writes doc/ci_budget.rst.
+
+Run from the repository's root after a clean checkout: python3 benches/ci_budget.py
+"""
+
+import datetime
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+# (item of the plan's budget, runs, planned CPU-minutes, planned peak GB, commands or None)
+PLAN = [
+    ("install and tests", "1", 5, 2, ["python3 -m pip install --quiet -e .[test]", "python3 -m pytest -q"]),
+    ("build, including the logic macro", "1", 5, 2, ["make layouts rings"]),
+    ("primitives on both kits, with their faults", "2 configurations", 8, 1, ["signoff run signoff/prims_sky130.toml"]),
+    ("OTA on both kits", "2 configurations", 8, 1, None),
+    ("ADC DRC, LVS and extraction", "6 cells", 8, 3, None),
+    ("comparator offset (2 x 40 samples) and noise", "83", 6, 0.5, None),
+    ("bootstrap and linearity (weights at 3 corners and 20 samples)", "26", 6, 0.5, None),
+    ("record, 64 conversions at tt", "1", 20, 3, None),
+    ("conversion, 2 inputs at 3 corners and 1 at 40 MS/s", "4", 20, 3, None),
+    ("DEL9 fault: macro rebuild, extraction, conversion at 3 corners", "1", 18, 3, None),
+    ("other ADC faults (two DNL, offset, LVS)", "4", 6, 1, None),
+]
+# what exists of each item today
+PARTS = {"primitives on both kits, with their faults": "SKY130 only", "build, including the logic macro": "primitives only, no macro yet"}
+
+
+def measure(command):
+    """CPU seconds and peak resident memory in MB of one command, from GNU time."""
+    done = subprocess.run(["/usr/bin/time", "-v", "bash", "-c", command], capture_output=True, text=True)
+    if done.returncode:
+        sys.exit(f"ci_budget: '{command}' failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    user = float(re.search(r"User time \(seconds\): (\S+)", done.stderr)[1])
+    system = float(re.search(r"System time \(seconds\): (\S+)", done.stderr)[1])
+    peak = int(re.search(r"Maximum resident set size \(kbytes\): (\d+)", done.stderr)[1]) / 1024
+    wall = re.search(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): (\S+)", done.stderr)[1]
+    return user + system, peak, wall
+
+
+def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    rows = []
+    for item, runs, minutes, gigabytes, commands in PLAN:
+        if not commands:
+            rows.append((item, runs, f"{minutes:g}", f"{gigabytes:g} GB", "not built yet", "", ""))
+            continue
+        cpu, peak, walls = 0.0, 0.0, []
+        for command in commands:
+            seconds, megabytes, wall = measure(command)
+            cpu, peak = cpu + seconds, max(peak, megabytes)
+            walls.append(wall)
+        measured = f"{cpu / 60:.2f}" + (f" ({PARTS[item]})" if item in PARTS else "")
+        rows.append((item, runs, f"{minutes:g}", f"{gigabytes:g} GB", measured, f"{peak / 1024:.2f} GB", " + ".join(walls)))
+
+    header = ("CI item", "runs", "planned CPU-minutes", "planned peak", "measured CPU-minutes", "measured peak", "wall time")
+    widths = [max(len(row[index]) for row in [header, *rows]) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    table = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    table += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    table.append(rule)
+
+    text = f"""CI budget
+=========
+
+.. Written by benches/ci_budget.py; run it again rather than editing this file.
+
+CI must end within 60 minutes on a machine with 2 cores and 24 GB, which gives 120 CPU-minutes.
+The plan keeps 10 of them spare. The table holds the plan's budget for each item and, for each
+item that exists, the CPU time (user and system, every process) and the peak resident memory of
+one process that ``benches/ci_budget.py`` measured at commit {commit} on {datetime.date.today()},
+on a machine with {os.cpu_count()} cores.
+
+{chr(10).join(table)}
+
+An item that grows past its budget is made cheaper first (fewer probed nodes, C-only parasitics
+inside the logic macro, the longest time step that settling allows), never by dropping a corner,
+an input or a fault.
+"""
+    pathlib.Path("doc/ci_budget.rst").write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()

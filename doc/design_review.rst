@@ -1,0 +1,114 @@
+Design review
+=============
+
+Each finding of the review of the plan has a row here, with the case that fails, how much it
+matters, what the design does about it, and the test or run that holds it. "Later step" names the
+part of the plan's order of work that will add the test, and until then the part is on
+``signoff/pending``. Rows R10 to R12 come from a second reading of the plan. Nothing was simulated
+for them, since the blocks they concern are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The kit's older libs.tech/ngspice mismatch model gives 1.4 % for the 2 um unit, about
+       0.64 LSB sigma of DNL at the MSB transition, and 20 samples of dnl, inl and missing_codes
+       would pass together with a chance below 1e-4.
+     - high
+     - Sign-off uses libs.tech/combined (0.24 % for the unit, about 0.11 LSB sigma at the MSB
+       transition). The unit size is a parameter of the array generator (``unit``), so a larger
+       unit can be drawn if the older figure holds.
+     - ``tests/test_mim_array.py::test_unit_size_is_a_parameter``. The yield with both models:
+       the behavioural model step. The linearity rows: the DAC step.
+   * - R2
+     - CI could not end within 60 minutes on 2 cores: full-tile transients of 14.5 minutes each,
+       the DEL9 fault and a record at three corners.
+     - high
+     - The budget is kept in CPU-minutes for 2 cores and 24 GB, 110 of 120 planned. Each item is
+       measured when it is built.
+     - doc/ci_budget.rst, written by ``benches/ci_budget.py``; the wall time of ``.ci/run`` in each
+       closing note. The heavy items: the core and tile step.
+   * - R3
+     - A boosted gate at 3.2 V over a body at VSS stresses the sampling switch by 1.4 V.
+     - high
+     - Every NMOS with a boosted gate sits in its own p-well in a deep n-well, the well switched
+       to the input while tracking and to VSS in hold. PMOS on the boosted node have their n-well
+       on their source.
+     - Later step: the bootstrapped switch, row bootstrap_stress at three corners.
+   * - R4
+     - Slack measured to the falling edge, and unfinished bits read as 0, let a conversion cut
+       short pass both conversion rows.
+     - high
+     - Slack runs from the tenth Valid to the next rising edge of CLK_SAMPLE, a missing tenth
+       Valid is a code error, and inputs sit on both sides of each transition.
+     - Later step: the core and tile, rows conversion_codes and conversion_slack, and a truncated
+       record in the conversion bench's own tests.
+   * - R5
+     - With a 50 % clock the previous code stayed on D[9:0].
+     - medium
+     - The rising edge of CLK_SAMPLE registers the code whether or not the tenth decision came.
+       R11 shows that the duty-cycle bound itself is still loose.
+     - Later step: the SAR logic (a conversion cut short at every bit, in Icarus).
+   * - R6
+     - The DEL9 fault passes unless an input sits just below code 768 or just above code 256.
+     - medium
+     - The short form converts the centre of code 767 first, then code 256. A fault still not
+       caught stays a listed miss; the switches are never shrunk to catch it.
+     - Later step: the core and tile, fault DEL9 forced to 0.
+   * - R7
+     - The kit's Verilog delay cells have no delay, so a record with all the logic as a d_cosim
+       model has no settling delay.
+     - medium
+     - The logic is split into sar_control (d_cosim) and sar_delay (gate level, transistors).
+     - Later step: the mixed-signal record, row enob_record_gap.
+   * - R8
+     - A parasitic Cp on the LSB top plate breaks the one-eighth weights: 0.6 C gives 0.49 LSB DNL
+       and 0.97 LSB INL.
+     - high
+     - The LSB capacitors and the split capacitor form their own 2 by 4 array (mim_lsb) in a dummy
+       ring, so the LSB net stays inside a small array. Cp is budgeted at 0.1 C after extraction.
+     - mim_lsb in ``signoff/prims_sky130.toml`` (drc, lvs, mim_ratio). The closed form: the
+       behavioural model step. Row lsb_parasitic: the DAC step.
+   * - R9
+     - The next-release rows on the locked pending list block every release.
+     - low
+     - None. The pending list holds every part not built yet, and no release is cut while it
+       holds a row.
+     - ``signoff/pending``, printed by every run of ``.ci/run``.
+   * - R10
+     - The bootstrap bench runs sar_bootstrap alone on a slow sine, so the switch always starts
+       tracking from a plate near the new input. In the tile the plates sit at VCM (0.9 V) after
+       a conversion, so a 1.4 V input puts 3.2 V on the gate against 0.9 V on the drain, 0.5 V
+       over the supply, until the plate charges. A 0.4 V sample followed by a 1.4 V one is worse.
+     - high
+     - The bootstrap_stress row must be measured in sar_core with the DAC switching as in a
+       conversion and the input alternating between 0.4 V and 1.4 V on successive samples,
+       recorded through both clock edges at every corner. The switch has to limit gate-to-drain
+       stress at the start of tracking as well as gate-to-body.
+     - Later step: the bootstrapped switch and the core. Until then under ``sar_adc:*`` on the
+       pending list.
+   * - R11
+     - The port table bounds only the high time of CLK_SAMPLE. An ordinary 50 % clock at 20 MS/s
+       leaves 25 ns for conversion, but ten decisions at 3.0 ns at ss take 30 ns, so bits 1 and 0
+       read as 0 on every sample (up to 3 LSB) and DONE never rises. Benches written from the
+       25 % clock's 37.5 ns window pass.
+     - high
+     - The datasheet and port table give a minimum low time of CLK_SAMPLE: the slowest tenth
+       decision at ss plus the output register's setup time, measured on the tile. The
+       conversion bench runs at that low time, not at a quarter-period high time.
+     - Later step: the SAR logic, the core and tile, and the datasheet. Until then under
+       ``sar_adc:*`` and ``olicap:views:sar_adc``.
+   * - R12
+     - enob_gap_bits compares a noiseless transistor-level record with a behavioural ENOB that
+       includes comparator and kT/C noise. With 0.7 mV of comparator noise and 1.1 mV rms of
+       switch distortion the gap is about 0.45 bit and passes, while the tile has about 8.6 bits.
+     - high
+     - The gap is taken against the behavioural loop with noise off, on the same 64 input samples
+       as the record. Noise stays on for the separate enob row.
+     - Later step: the mixed-signal record. Until then under ``sar_adc:*``.

@@ -1,0 +1,102 @@
+Primitives on SKY130
+====================
+
+Unit MIM capacitor arrays
+-------------------------
+
+The arrays of the split DAC are drawn by ``olicap.primitives.mim_array`` from a list of integer
+weights and a grid. The units of each group are placed in common-centroid order: units are paired
+with their mirror image about the grid's centre, the pairs are taken from the centre outwards and
+each goes to the group that is furthest behind its share, so every group spreads from the centre
+to the edge. Groups of odd weight share a pair, one unit on each side of the centre.
+
+Each unit is a ``sky130_fd_pr__cap_mim_m3_1`` whose capm top plate is contacted by via3 to a met4
+pad. The top plates of a row are joined by a met4 strap, and the straps meet in a met4 spine beside
+the last active column, which leaves the array at the top as the port TOP. Every unit has the same
+met3 bottom plate with an extension below it, a via2 and a met2 stub that crosses all the met1
+tracks under its row. The stub lands by via1 on its group's track, and the tracks run left to a
+met2 collector for each group, which is the group's port at the bottom edge. A group's wiring
+therefore grows with its unit count, and the met1 tracks run under the bottom plates, shielded from
+the top plate. Dummy units around the array have both plates tied to REF, through a via3 beside
+the capacitor and the REF track.
+
+The unit pitch is 3.6 um by 4.0 um for the 2 um unit, set by the 1.2 um space between separate
+bottom plates (capm.2b) and Magic's 1.34 um from a MIM to unrelated met3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - groups
+     - grid with dummies
+     - area
+   * - mim_msb
+     - B32, B16, B8, B4, B2, B1, SPARE
+     - 10 by 10
+     - 1666.9 um2
+   * - mim_lsb
+     - B4, B2, B1, SPLIT
+     - 4 by 6
+     - 429.5 um2
+   * - guard_ring
+     - p-tap ring around a 10 um by 10 um core
+     -
+     - 122.5 um2
+
+Ratio error
+-----------
+
+The bench ``mim_array`` drives each group's bottom plate in its own copy of the extracted array,
+holds every other plate at AC ground, and takes the group's capacitance from the current into the
+top plate at 1 MHz. ``benches/mim_ratio.py`` divides the total by the number of units for the
+mean unit and prints the worst group error against its weight in units of that mean. The figures
+below come from ``signoff run signoff/prims_sky130.toml`` at commit 8fcbbf6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mim_msb
+     - mim_lsb
+     - limit
+   * - tt
+     - 0.0185
+     - 0.0059
+     - 0.05
+   * - ss_hot (high C)
+     - 0.0154
+     - 0.0049
+     - 0.05
+   * - ff_cold (low C)
+     - 0.0225
+     - 0.0071
+     - 0.05
+
+The worst group of mim_msb is B32 at tt (-0.0185) and B16 (+0.0137). The extracted wiring adds
+about 0.57 fF for each unit between a group's bottom net and TOP, nearly the same for every group,
+which is the second layout rule of the reference paper's section 2.3 at work. The mean unit is
+9.82 fF against 9.245 fF for the device alone at tt.
+
+The bench was compared once with a hand calculation: ``tests/test_mim_ratio.py`` runs the same
+deck and post script on arrays in which one unit is 2 um by 4 um or 3 um by 3 um, and the printed
+capacitances and errors agree with the kit model's 2 fF/um2 over the size grown by 0.15 um to
+0.1 %.
+
+Guard ring
+----------
+
+``olicap.primitives.guard_ring`` draws a closed tap ring 0.41 um wide: tap, implant, li1 and
+met1, with licon and mcon alternating along its centre line every 0.22 um. The n-tap option adds
+the n-well over the ring and its core.
+
+Ring check
+----------
+
+``python3 -m olicap.checks.rings FILE.gds`` reads the declaration that the generator writes beside
+each GDS. For a guard ring it proves that the tap (with its implant, and the n-well for an n-tap)
+encloses an area holding every diffusion, poly and capm shape, that li1 and met1 over the ring are
+closed, that every part of the ring is within 1.0 um of a licon and of an mcon, and that the
+ring's met1 carries the declared net's label. For a dummy ring it finds the units on the declared
+grid and proves that every edge position holds a unit whose two plates are on the reference net.
+A cell that declares neither, a missing or unreadable GDS or declaration, and an unknown kit all
+fail.
