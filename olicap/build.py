@@ -4,7 +4,7 @@ import argparse
 import pathlib
 
 from olicap import kits
-from olicap.primitives import guard_ring, mim_array
+from olicap.primitives import guard_ring, mim_array, mirror, pair
 
 MSB_GROUPS = [("B32", 32), ("B16", 16), ("B8", 8), ("B4", 4), ("B2", 2), ("B1", 1), ("SPARE", 1)]
 LSB_GROUPS = [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)]
@@ -16,6 +16,11 @@ def cells(kit_name):
         mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),
         mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4),
         guard_ring.generate(kit, "guard_ring", 10.0, 10.0, "ptap"),
+        pair.generate(kit, "pair_id_n", "interdigitated", "nfet"),
+        pair.generate(kit, "pair_id_p", "interdigitated", "pfet"),
+        pair.generate(kit, "pair_cc_n", "common_centroid", "nfet"),
+        pair.generate(kit, "pair_cc_p", "common_centroid", "pfet"),
+        mirror.generate(kit, "mirror_n", ratio=2),
     ]
 
 

@@ -1,9 +1,10 @@
-import os
 import pathlib
 import runpy
 import subprocess
 
 import pytest
+
+from tests.cases import decks
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ratio = runpy.run_path(str(ROOT / "benches" / "mim_ratio.py"))
@@ -71,18 +72,10 @@ def test_script_exits_non_zero_on_failure(tmp_path):
 
 def test_bench_against_hand_calculation(tmp_path, built, capsys):
     """The bench deck and post script on arrays whose group capacitances are known from the model."""
-    bench = (ROOT / "benches" / "mim_array.sp").read_text().splitlines()
-    library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    deck = ["* mim_array bench on known arrays", f".lib {library} tt",
-            f".include {ROOT / 'tests' / 'cases' / 'mim_known.spice'}",
-            *[line for line in bench[1:] if line.strip().lower() != ".end"], ".end"]
-    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"}, timeout=300)
-    assert done.returncode == 0, done.stderr[-2000:]
-    (tmp_path / "run.log").write_text(done.stdout)
+    text = decks.run_bench("mim_array.sp", [ROOT / "tests" / "cases" / "mim_known.spice"], tmp_path)
+    (tmp_path / "run.log").write_text(text)
 
-    caps = ratio["read_caps"](done.stdout)
+    caps = ratio["read_caps"](text)
     unit = mim(2, 2)
     assert unit == pytest.approx(9.245e-15)
     for port, weight in MSB.items():

@@ -18,14 +18,16 @@ def ring(built, tmp_path):
     return cases.copy_cell(built / "gds" / "guard_ring.gds", tmp_path)
 
 
-@pytest.mark.parametrize("name", ["mim_msb", "mim_lsb", "guard_ring"])
+@pytest.mark.parametrize("name", ["mim_msb", "mim_lsb", "guard_ring", "pair_id_n", "pair_id_p", "pair_cc_n",
+                                  "pair_cc_p", "mirror_n"])
 def test_clean_cells_pass(built, name):
     assert rings.check(built / "gds" / f"{name}.gds") == []
 
 
 def test_main_passes_clean_cells(built, capsys):
-    assert rings.main([str(path) for path in sorted((built / "gds").glob("*.gds"))]) == 0
-    assert capsys.readouterr().out.count("PASS") == 3
+    cells = sorted((built / "gds").glob("*.gds"))
+    assert rings.main([str(path) for path in cells]) == 0
+    assert capsys.readouterr().out.count("PASS") == len(cells) == 8
 
 
 # guard ring

@@ -91,3 +91,21 @@ DEVICES = {
 
 # The metal that each cut lands on, for port labels
 PIN_LAYERS = ("li1", "met1", "met2", "met3", "met4")
+
+# MOS rows drawn by olicap.draw.mos
+LAYERS.update({"npc": (95, 20)})
+MOS = {
+    "nfet": {"device": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None},
+    "pfet": {"device": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell"},
+    "length": (0.15, 100.0),
+    "finger_width": (0.42, 100.0),
+    "sd_width": 0.36,
+    "poly_endcap": 0.13,
+    "implant_enclosure": 0.125,
+    "well_enclosure": 0.18,
+    "head_gap": 0.22,
+    "poly_licon_enclosure": 0.05,
+    "poly_licon_end_enclosure": 0.08,
+    "npc_enclosure": 0.10,
+    "island_gap": 0.40,
+}

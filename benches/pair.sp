@@ -1,0 +1,59 @@
+* pair: systematic offset of each differential pair, no mismatch
+* The positive input is swept around a fixed negative input at 0.9 V; the offset is the
+* input difference at which the two drain currents are equal. Drains are held by sources.
+
+.param vdd=1.8 itail=20u
+vsup vdd 0 {vdd}
+vinn gn 0 0.9
+vinp gp 0 0.9
+
+* NMOS pairs: tail current to ground, drains at two thirds of the supply
+xidn ida idb gp gn ids 0 pair_id_n
+iidn ids 0 {itail}
+vidna ida dn 0
+vidnb idb dn 0
+xccn cda cdb gp gn cds 0 pair_cc_n
+iccn cds 0 {itail}
+vccna cda dn 0
+vccnb cdb dn 0
+edn dn 0 vdd 0 0.6667
+
+* PMOS pairs: tail current from the supply, drains at a third of the supply
+xidp ipa ipb gp gn ips vdd pair_id_p
+iidp vdd ips {itail}
+vidpa ipa dp 0
+vidpb ipb dp 0
+xccp qpa qpb gp gn qps vdd pair_cc_p
+iccp vdd qps {itail}
+vccpa qpa dp 0
+vccpb qpb dp 0
+edp dp 0 vdd 0 0.3333
+
+.control
+dc vinp 0.895 0.905 5u
+let bal_idn = i(vidna) - i(vidnb)
+let bal_ccn = i(vccna) - i(vccnb)
+let bal_idp = i(vidpa) - i(vidpb)
+let bal_ccp = i(vccpa) - i(vccpb)
+meas dc vbal_idn when bal_idn=0
+meas dc vbal_ccn when bal_ccn=0
+meas dc vbal_idp when bal_idp=0
+meas dc vbal_ccp when bal_ccp=0
+let offset_signed_uv = (vbal_idn - 0.9) * 1e6
+print offset_signed_uv
+let offset_uv = abs(offset_signed_uv)
+print offset_uv
+let offset_signed_uv = (vbal_ccn - 0.9) * 1e6
+print offset_signed_uv
+let offset_uv = abs(offset_signed_uv)
+print offset_uv
+let offset_signed_uv = (vbal_idp - 0.9) * 1e6
+print offset_signed_uv
+let offset_uv = abs(offset_signed_uv)
+print offset_uv
+let offset_signed_uv = (vbal_ccp - 0.9) * 1e6
+print offset_signed_uv
+let offset_uv = abs(offset_signed_uv)
+print offset_uv
+.endc
+.end
