@@ -82,6 +82,93 @@ deck and post script on arrays in which one unit is 2 um by 4 um or 3 um by 3 um
 capacitances and errors agree with the kit model's 2 fF/um2 over the size grown by 0.15 um to
 0.1 %.
 
+Transistors, pairs and mirror
+-----------------------------
+
+The sky130A KLayout PCells do not load here, so ``olicap.draw.mos`` draws the transistors. A row
+is a set of diffusion islands crossed by poly fingers. Every source and drain region has a column
+of licon and mcon under li1 and a met1 strap, and each finger's poly ends in a contacted head on
+one side of the row. The straps and gate heads drop on met1 to met2 buses on both sides of the
+row, and a net with buses in two places is joined by a met3 vertical at each end. Each row ends in
+a dummy finger whose gate, drain and source are all on the end region's net, so LVS drops it. The
+subcircuit gives each device its total width and finger count (``w``, ``l``, ``nf``), which is
+what the extracted fingers add up to.
+
+Source resistance is what sets the systematic offset here. A source region with one finger beside
+it carries half the current of one shared by two, and Magic's extraction gives about 100 ohm from
+a region to its bus, mostly licon resistance. An earlier drawing of the interdigitated pair, A A B B B
+B A A with shared drains, put A's outer fingers on such half-loaded regions, and the pair bench
+gave it 84 uV of offset on NMOS and 245 uV on PMOS. The pair is now drawn as a repeated A B B A unit that ends on A's
+drains, so every source region is shared by one A and one B finger. In the common-centroid pair
+each side has one finger on an end region in each row. In the mirror every finger pair has its own
+diffusion island, so every finger has a source region to itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - area
+   * - pair_id_n, pair_id_p
+     - two nfet_01v8 (pfet_01v8) of 4 fingers, 2 um by 0.5 um, one row A B B A A B B A
+     - 111.2 um2, 113.6 um2
+   * - pair_cc_n, pair_cc_p
+     - the same devices in two rows, A A B B over B B A A
+     - 276.8 um2, 280.5 um2
+   * - mirror_n
+     - nfet_01v8 of 2 um by 1 um: reference 2 fingers, output 4, cascodes above in the same order
+     - 329.8 um2
+
+The bench ``pair`` holds both inputs at 0.9 V, sinks (or for PMOS sources) 20 uA of tail current,
+holds the drains at two thirds (one third) of the supply, sweeps the positive input in 5 uV steps
+and prints the input difference at which the drain currents are equal. The bench ``mirror``
+drives 20 uA into IN, holds OUT at half the supply and VCAS 0.3 V above IN, and prints the output
+current's error against twice the reference. Both run on the netlists extracted with resistance
+(``parasitics = "rc"``). The figures below come from ``signoff run signoff/prims_sky130.toml`` at
+commit 3b596e3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pair_id_n
+     - pair_cc_n
+     - pair_id_p
+     - pair_cc_p
+     - mirror_n
+   * - tt
+     - 0.5 uV
+     - 2.8 uV
+     - 1.3 uV
+     - 2.9 uV
+     - 0.114 %
+   * - ss_hot
+     - 0.8 uV
+     - 2.8 uV
+     - 1.5 uV
+     - 3.0 uV
+     - 0.060 %
+   * - ff_cold
+     - 0.5 uV
+     - 2.8 uV
+     - 1.4 uV
+     - 2.9 uV
+     - 0.137 %
+
+The limits are 100 uV and 0.5 %. An earlier version of the mirror bench held VCAS at a fixed 0.9 V
+and read 0.73 % at ff_cold, where the cascode's gate-source voltage left the mirror devices 94 mV
+of drain voltage, in triode. The bench now biases VCAS from IN as a cascode bias branch would.
+
+Both benches were compared once with hand values in ``tests/test_pair_mirror.py``, at tt. On the
+schematic netlists the pairs balance to under 0.5 uV. Pairs of 20 equal fingers against 21 give
+the offset ln(21/20) Id/gm, with gm and Id taken from the same sweep, to 5 %, with the sign that
+the stronger side predicts on NMOS and PMOS, in both orders. A mirror whose output (or reference)
+fingers are 1 % wider moves the ratio by 1.01 (or 1/1.01) to 0.05 %. On the schematic netlist
+(``signoff sim signoff/prims_sky130.toml mirror --schematic``) the mirror reads 0.05 % at tt,
+0.43 % at ss_hot and 0.59 % at ff_cold. That comes from the kit's model, which shifts the
+threshold with the instance's total width, so a lumped 4 um and 8 um device differ where every
+extracted finger (2 um each) does not.
+
 Guard ring
 ----------
 

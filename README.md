@@ -27,9 +27,13 @@ met or not built yet.
 | mim_msb | SKY130 | MSB array of the DAC: groups of 32, 16, 8, 4, 2 and 1 units and a spare unit on an 8 by 8 grid, in a dummy ring |
 | mim_lsb | SKY130 | LSB array: groups of 4, 2 and 1 units and the split capacitor's unit on a 2 by 4 grid, in a dummy ring |
 | guard_ring | SKY130 | a closed p-tap ring with contacts and continuous met1 |
+| pair_id_n, pair_id_p | SKY130 | interdigitated NMOS and PMOS differential pairs, one row A B B A, in a guard ring |
+| pair_cc_n, pair_cc_p | SKY130 | common-centroid pairs, two rows crossed, in a guard ring |
+| mirror_n | SKY130 | cascoded NMOS current mirror with a ratio parameter (drawn at 1:2), in a guard ring |
 
 The unit is a 2.0 um by 2.0 um `sky130_fd_pr__cap_mim_m3_1`. The array generator takes any list
-of integer weights and a grid, and the unit size is a parameter.
+of integer weights and a grid, and the unit size is a parameter. The transistors are
+`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, drawn by our own code.
 
 | command | what it does |
 |---|---|
