@@ -41,3 +41,17 @@ def tap_ring(canvas, x0, y0, x1, y1, kind="ptap", width=TAP_WIDTH):
         canvas.cuts_along(cut, left, bottom + pitch + offset, left, top - pitch - offset, pitch)
         canvas.cuts_along(cut, right, bottom + pitch + offset, right, top - pitch - offset, pitch)
     return inner
+
+
+RING_MARGIN = 0.6
+
+
+def ring_around(canvas, kind, net, margin=RING_MARGIN):
+    """A tap ring around everything drawn so far, labelled net on its bottom side. Returns its outer box."""
+    box = canvas.cell.dbbox()
+    grow = margin + TAP_WIDTH
+    outer = (box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
+    tap_ring(canvas, *outer, kind)
+    middle = (outer[0] + outer[2]) / 2
+    canvas.pin("met1", net, middle - 0.5, outer[1], middle + 0.5, outer[1] + TAP_WIDTH)
+    return outer

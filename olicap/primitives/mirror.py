@@ -4,9 +4,8 @@ cascode gates share VCAS."""
 
 from olicap.draw import mos
 from olicap.draw.geometry import Canvas
-from olicap.draw.rings import TAP_WIDTH, tap_ring
+from olicap.draw.rings import TAP_WIDTH, ring_around
 from olicap.primitives import Drawn
-from olicap.primitives.pair import RING_MARGIN
 
 
 def generate(kit, name, ratio=2, reference_pairs=1, finger_width=2.0, length=1.0):
@@ -33,10 +32,7 @@ def generate(kit, name, ratio=2, reference_pairs=1, finger_width=2.0, length=1.0
     left, right = min(row.x0 for row in rows), max(row.x1 for row in rows)
     mos.join_buses(canvas, buses, left, right, ["IN", "OUT", "VCAS"])
 
-    box = canvas.cell.dbbox()
-    outer = (box.left - RING_MARGIN - TAP_WIDTH, box.bottom - RING_MARGIN - TAP_WIDTH,
-             box.right + RING_MARGIN + TAP_WIDTH, box.top + RING_MARGIN + TAP_WIDTH)
-    tap_ring(canvas, *outer, "ptap")
+    outer = ring_around(canvas, "ptap", "VSS")
 
     # the source bus runs out to the ring on both sides, so sources and body are one net
     (source,) = buses["VSS"]
@@ -44,8 +40,6 @@ def generate(kit, name, ratio=2, reference_pairs=1, finger_width=2.0, length=1.0
     canvas.box("met2", outer[0], source - half, outer[2], source + half)
     for ring in (outer[0], outer[2] - TAP_WIDTH):
         canvas.cut("via1", ring + TAP_WIDTH / 2, source)
-    middle = (outer[0] + outer[2]) / 2
-    canvas.pin("met1", "VSS", middle - 0.5, outer[1], middle + 0.5, outer[1] + TAP_WIDTH)
 
     devices = mos.schematic_devices(rows, "nfet", kit, finger_width, length, "VSS")
     ports = ["IN", "OUT", "VCAS", "VSS"]

@@ -4,10 +4,8 @@ same way for both sides."""
 
 from olicap.draw import mos
 from olicap.draw.geometry import Canvas
-from olicap.draw.rings import TAP_WIDTH, tap_ring
+from olicap.draw.rings import ring_around
 from olicap.primitives import Drawn
-
-RING_MARGIN = 0.6
 
 
 def generate(kit, name, style="interdigitated", kind="nfet", finger_width=2.0, length=0.5, pairs=2):
@@ -37,13 +35,8 @@ def generate(kit, name, style="interdigitated", kind="nfet", finger_width=2.0, l
     left = min(row.x0 for row in drawn)
     right = max(row.x1 for row in drawn)
     mos.join_buses(canvas, buses, left, right, ["DA", "DB", "GA", "GB", "S"])
-    box = canvas.cell.dbbox()
     ring_kind = "ptap" if kind == "nfet" else "ntap"
-    outer = (box.left - RING_MARGIN - TAP_WIDTH, box.bottom - RING_MARGIN - TAP_WIDTH,
-             box.right + RING_MARGIN + TAP_WIDTH, box.top + RING_MARGIN + TAP_WIDTH)
-    tap_ring(canvas, *outer, ring_kind)
-    middle = (outer[0] + outer[2]) / 2
-    canvas.pin("met1", body, middle - 0.5, outer[1], middle + 0.5, outer[1] + TAP_WIDTH)
+    ring_around(canvas, ring_kind, body)
 
     devices = mos.schematic_devices(drawn, kind, kit, finger_width, length, body)
     ports = ["DA", "DB", "GA", "GB", "S", body]
