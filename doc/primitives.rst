@@ -118,6 +118,10 @@ diffusion island, so every finger has a source region to itself.
    * - mirror_n
      - nfet_01v8 of 2 um by 1 um: reference 2 fingers, output 4, cascodes above in the same order
      - 329.8 um2
+   * - nfet_3f, pfet_4f
+     - one nfet_01v8 of 3 fingers, 1.5 um by 0.15 um, and one pfet_01v8 of 4 fingers, 2 um by 0.35 um,
+       each with its body tied by a guard ring
+     - 42.2 um2, 60.1 um2
 
 The bench ``pair`` holds both inputs at 0.9 V, sinks (or for PMOS sources) 20 uA of tail current,
 holds the drains at two thirds (one third) of the supply, sweeps the positive input in 5 uV steps
@@ -125,7 +129,7 @@ and prints the input difference at which the drain currents are equal. The bench
 drives 20 uA into IN, holds OUT at half the supply and VCAS 0.3 V above IN, and prints the output
 current's error against twice the reference. Both run on the netlists extracted with resistance
 (``parasitics = "rc"``). The figures below come from ``signoff run signoff/prims_sky130.toml`` at
-commit 3b596e3.
+commit 3b596e3; the areas of nfet_3f and pfet_4f from the same command after they were added.
 
 .. list-table::
    :header-rows: 1

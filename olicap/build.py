@@ -4,7 +4,7 @@ import argparse
 import pathlib
 
 from olicap import kits
-from olicap.primitives import guard_ring, mim_array, mirror, pair
+from olicap.primitives import guard_ring, mim_array, mirror, pair, transistor
 
 MSB_GROUPS = [("B32", 32), ("B16", 16), ("B8", 8), ("B4", 4), ("B2", 2), ("B1", 1), ("SPARE", 1)]
 LSB_GROUPS = [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)]
@@ -21,6 +21,8 @@ def cells(kit_name):
         pair.generate(kit, "pair_cc_n", "common_centroid", "nfet"),
         pair.generate(kit, "pair_cc_p", "common_centroid", "pfet"),
         mirror.generate(kit, "mirror_n", ratio=2),
+        transistor.generate(kit, "nfet_3f", "nfet", fingers=3, finger_width=1.5, length=0.15),
+        transistor.generate(kit, "pfet_4f", "pfet", fingers=4, finger_width=2.0, length=0.35),
     ]
 
 

@@ -5,7 +5,7 @@ import pytest
 from olicap import kits
 from olicap.draw import mos
 from olicap.draw.geometry import Canvas
-from olicap.primitives import mirror, pair
+from olicap.primitives import mirror, pair, transistor
 
 KIT = kits.load("sky130")
 A = mos.Device("MA", "DA", "GA", "S")
@@ -73,3 +73,11 @@ def test_mirror_ratio_is_a_parameter():
     text = mirror.generate(KIT, "mirror_x", ratio=4).spice
     assert "XM1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2" in text
     assert "XM2 N2 IN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8" in text
+
+
+@pytest.mark.parametrize("kind, fingers", [("nfet", 1), ("nfet", 3), ("pfet", 4)])
+def test_transistor_takes_any_finger_count(kind, fingers):
+    drawn = transistor.generate(KIT, "single", kind, fingers=fingers, finger_width=1.0, length=0.15)
+    model = KIT.MOS[kind]["device"]
+    assert f"XM0 D G S B {model} w={fingers:g} l=0.15 nf={fingers}" in drawn.spice
+    assert drawn.declaration["guard_ring"]["kind"] == ("ptap" if kind == "nfet" else "ntap")

@@ -8,6 +8,8 @@ the region at that end.
 
 import dataclasses
 
+from olicap.draw.rings import ring_around
+
 BUS_WIDTH = 0.40
 BUS_PITCH = 0.80
 BUS_GAP = 0.90
@@ -252,3 +254,15 @@ def stack_rows(canvas, kind, specs, finger_width, length):
         rows.append(row)
         top = y0 + (below if flip else above)
     return rows, buses
+
+
+
+def transistor(canvas, kind, fingers, finger_width, length):
+    """One device of any finger count, ports D, G and S on met2 buses, and the body B tied by a
+    tap ring around it. Returns the schematic line."""
+    device = Device("M0", "D", "G", "S")
+    row = [(device, "sd" if index % 2 == 0 else "ds") for index in range(fingers)]
+    rows, buses = stack_rows(canvas, kind, [([row], False, ["S", "D"], ["G"])], finger_width, length)
+    join_buses(canvas, buses, rows[0].x0, rows[0].x1, ["D", "G", "S"])
+    ring_around(canvas, "ptap" if kind == "nfet" else "ntap", "B")
+    return schematic_devices(rows, kind, canvas.kit, finger_width, length, "B")[0]

@@ -30,6 +30,7 @@ met or not built yet.
 | pair_id_n, pair_id_p | SKY130 | interdigitated NMOS and PMOS differential pairs, one row A B B A, in a guard ring |
 | pair_cc_n, pair_cc_p | SKY130 | common-centroid pairs, two rows crossed, in a guard ring |
 | mirror_n | SKY130 | cascoded NMOS current mirror with a ratio parameter (drawn at 1:2), in a guard ring |
+| nfet_3f, pfet_4f | SKY130 | one own-drawn transistor (3 fingers, 4 fingers) with its body tied by a guard ring, for LVS of the drawing alone |
 
 The unit is a 2.0 um by 2.0 um `sky130_fd_pr__cap_mim_m3_1`. The array generator takes any list
 of integer weights and a grid, and the unit size is a parameter. The transistors are
