@@ -64,10 +64,11 @@ def plan_row(islands, length, sd_width, island_gap):
     return regions, fingers
 
 
-def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False, dummies=True):
-    """Draw one row with its bottom diffusion edge at y0 (top edge when flip). Returns the Row."""
+def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False):
+    """Draw one row with its bottom diffusion edge at y0 (top edge when flip), with a dummy finger
+    at each end. Returns the Row and the y of its gate contacts, both in the row's own sense."""
     kit = canvas.kit
-    rules, mos = kit.RULES, kit.MOS
+    mos = kit.MOS
     if not mos["length"][0] <= length <= mos["length"][1]:
         raise ValueError(f"length {length} is outside {mos['length']}")
     if not mos["finger_width"][0] <= finger_width <= mos["finger_width"][1]:
@@ -75,10 +76,9 @@ def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False, du
     sd = mos["sd_width"]
     pitch = length + sd
     regions, fingers = plan_row(islands, length, sd, mos["island_gap"])
-    if dummies:
-        first, last = regions[0], regions[-1]
-        fingers = [(first[0] - pitch / 2, None)] + fingers + [(last[0] + pitch / 2, None)]
-        regions = [(first[0] - pitch, *first[1:])] + regions + [(last[0] + pitch, *last[1:])]
+    first, last = regions[0], regions[-1]
+    fingers = [(first[0] - pitch / 2, None)] + fingers + [(last[0] + pitch / 2, None)]
+    regions = [(first[0] - pitch, *first[1:])] + regions + [(last[0] + pitch, *last[1:])]
     spans = {}
     for x, _, island in regions:
         left, right = spans.get(island, (x0 + x, x0 + x))
@@ -133,11 +133,10 @@ def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False, du
         fingers[-1][0] + licon / 2 + npc, head_centre + licon / 2 + npc)
 
     # a dummy's gate joins the outer region's li1, so all its terminals sit on one net
-    if dummies:
-        for (finger_x, _), (region_x, _) in ((fingers[0], regions[0]), (fingers[-1], regions[-1])):
-            left, right = sorted((finger_x, region_x))
-            box("li1", left - 0.165, head_centre - 0.165, right + 0.165, head_centre + 0.165)
-            box("li1", region_x - LI_WIDTH / 2, finger_width - 0.1, region_x + LI_WIDTH / 2, head_centre)
+    for (finger_x, _), (region_x, _) in ((fingers[0], regions[0]), (fingers[-1], regions[-1])):
+        left, right = sorted((finger_x, region_x))
+        box("li1", left - 0.165, head_centre - 0.165, right + 0.165, head_centre + 0.165)
+        box("li1", region_x - LI_WIDTH / 2, finger_width - 0.1, region_x + LI_WIDTH / 2, head_centre)
     return Row(regions, fingers, row_left, row_right, finger_width, length), head_centre
 
 
@@ -204,11 +203,10 @@ def wire_row(canvas, row, y0, flip, head_centre, down, up):
 
 def join_buses(canvas, buses, x_left, x_right, ports):
     """met2 buses across the rows, and for a net with buses in several places a met3 vertical at
-    each end. Each port is labelled on its lowest bus. Returns the horizontal extent used."""
+    each end. Each port is labelled on its lowest bus."""
     kit = canvas.kit
     via2 = kit.CUTS["via2"]["size"] / 2
     joined = [net for net in buses if len(buses[net]) > 1]
-    spread = 0.3 + len(joined) * BUS_PITCH
     for net, places in buses.items():
         if net in joined:
             index = joined.index(net)
@@ -225,7 +223,6 @@ def join_buses(canvas, buses, x_left, x_right, ports):
         if net in ports:
             low = min(places)
             canvas.pin("met2", net, left_end, low - BUS_WIDTH / 2, left_end + 0.6, low + BUS_WIDTH / 2)
-    return x_left - spread, x_right + spread
 
 
 ROW_SPACE = 0.80
@@ -254,7 +251,6 @@ def stack_rows(canvas, kind, specs, finger_width, length):
         rows.append(row)
         top = y0 + (below if flip else above)
     return rows, buses
-
 
 
 def transistor(canvas, kind, fingers, finger_width, length):
