@@ -41,7 +41,7 @@ def test_islands_leave_a_gap():
     assert [island for _, _, island in regions] == [0, 0, 0, 1, 1, 1]
 
 
-@pytest.mark.parametrize("length, width, message", [(0.1, 2.0, "length 0.1"), (0.5, 0.3, "finger width 0.3")])
+@pytest.mark.parametrize("length, width, message", [(0.14, 2.0, "length 0.14"), (0.5, 0.41, "finger width 0.41")])
 def test_sizes_outside_the_kit_fail(length, width, message):
     with pytest.raises(ValueError, match=message):
         mos.draw_row(Canvas(KIT, "row"), "nfet", [mos.pairs(A)], width, length, 0, 0)
@@ -81,3 +81,8 @@ def test_transistor_takes_any_finger_count(kind, fingers):
     model = KIT.MOS[kind]["device"]
     assert f"XM0 D G S B {model} w={fingers:g} l=0.15 nf={fingers}" in drawn.spice
     assert drawn.declaration["guard_ring"]["kind"] == ("ptap" if kind == "nfet" else "ntap")
+
+
+def test_sizes_at_the_kit_limits_pass():
+    row, _ = mos.draw_row(Canvas(KIT, "row"), "nfet", [mos.pairs(A)], 0.42, 0.15, 0, 0)
+    assert row.length == 0.15 and row.finger_width == 0.42

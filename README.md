@@ -11,8 +11,10 @@ On a fresh machine, from the repository's root:
     make          # builds every layout and netlist from source and signs off what exists
     make test     # the project's tests
 
-Both install the Python packages in `pyproject.toml` first (klayout, gdstk, numpy, scipy, jinja2
-and pytest, all served by PyPI).
+Both install the Python packages in `pyproject.toml` first. The plan names klayout, gdstk, numpy,
+scipy, jinja2 and pytest, and PyPI serves them all. The project installs only those that its code
+imports, which today are klayout and pytest; the others are added with the first code that
+imports them.
 
 The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen and KLayout,
 with the sky130A process kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last
