@@ -11,6 +11,7 @@ LAYERS = {
     "psdm": (94, 20),
     "nsdm": (93, 44),
     "poly": (66, 20),
+    "npc": (95, 20),
     "licon": (66, 44),
     "li1": (67, 20),
     "li1.pin": (67, 16),
@@ -89,11 +90,7 @@ DEVICES = {
     "pfet": "sky130_fd_pr__pfet_01v8",
 }
 
-# The metal that each cut lands on, for port labels
-PIN_LAYERS = ("li1", "met1", "met2", "met3", "met4")
-
 # MOS rows drawn by olicap.draw.mos
-LAYERS.update({"npc": (95, 20)})
 MOS = {
     "nfet": {"device": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None},
     "pfet": {"device": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell"},
