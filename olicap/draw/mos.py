@@ -260,5 +260,5 @@ def transistor(canvas, kind, fingers, finger_width, length):
     row = [(device, "sd" if index % 2 == 0 else "ds") for index in range(fingers)]
     rows, buses = stack_rows(canvas, kind, [([row], False, ["S", "D"], ["G"])], finger_width, length)
     join_buses(canvas, buses, rows[0].x0, rows[0].x1, ["D", "G", "S"])
-    ring_around(canvas, "ptap" if kind == "nfet" else "ntap", "B")
+    ring_around(canvas, canvas.kit.MOS[kind]["ring"], "B")
     return schematic_devices(rows, kind, canvas.kit, finger_width, length, "B")[0]

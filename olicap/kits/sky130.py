@@ -92,8 +92,8 @@ DEVICES = {
 
 # MOS rows drawn by olicap.draw.mos
 MOS = {
-    "nfet": {"device": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None},
-    "pfet": {"device": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell"},
+    "nfet": {"device": DEVICES["nfet"], "implant": "nsdm", "well": None, "ring": "ptap"},
+    "pfet": {"device": DEVICES["pfet"], "implant": "psdm", "well": "nwell", "ring": "ntap"},
     "length": (0.15, 100.0),
     "finger_width": (0.42, 100.0),
     "sd_width": 0.36,

@@ -35,7 +35,7 @@ def generate(kit, name, style="interdigitated", kind="nfet", finger_width=2.0, l
     left = min(row.x0 for row in drawn)
     right = max(row.x1 for row in drawn)
     mos.join_buses(canvas, buses, left, right, ["DA", "DB", "GA", "GB", "S"])
-    ring_kind = "ptap" if kind == "nfet" else "ntap"
+    ring_kind = kit.MOS[kind]["ring"]
     ring_around(canvas, ring_kind, body)
 
     devices = mos.schematic_devices(drawn, kind, kit, finger_width, length, body)

@@ -10,5 +10,5 @@ def generate(kit, name, kind="nfet", fingers=1, finger_width=1.0, length=0.15):
     canvas = Canvas(kit, name)
     line = mos.transistor(canvas, kind, fingers, finger_width, length)
     spice = "\n".join([f"* {name}: written by olicap.primitives.transistor", f".subckt {name} D G S B", line, ".ends"]) + "\n"
-    declaration = {"cell": name, "kit": kit.NAME, "guard_ring": {"kind": "ptap" if kind == "nfet" else "ntap", "net": "B"}}
+    declaration = {"cell": name, "kit": kit.NAME, "guard_ring": {"kind": kit.MOS[kind]["ring"], "net": "B"}}
     return Drawn(name, canvas, ["D", "G", "S", "B"], spice, declaration)

@@ -1,6 +1,8 @@
 """Netlists with one finger per instance and a known imbalance, for the pair and mirror benches."""
 
-NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+from olicap import kits
+
+NFET, PFET = kits.load("sky130").DEVICES["nfet"], kits.load("sky130").DEVICES["pfet"]
 
 
 def _fingers(name, drain, gate, source, body, model, count, width, length):
