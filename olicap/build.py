@@ -12,6 +12,10 @@ LSB_GROUPS = [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)]
 
 def cells(kit_name):
     kit = kits.load(kit_name)
+    if kit.NAME == "sg13g2":
+        return [
+            guard_ring.generate(kit, "guard_ring", 10.0, 10.0, "ptap"),
+        ]
     return [
         mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),
         mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4),

@@ -2,7 +2,7 @@
 
 import importlib
 
-KITS = {"sky130": "olicap.kits.sky130"}
+KITS = {"sky130": "olicap.kits.sky130", "sg13g2": "olicap.kits.sg13g2"}
 
 
 def load(name):

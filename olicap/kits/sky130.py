@@ -48,9 +48,6 @@ RULES = {
     # tap and implant
     "tap.width": 0.15,
     "tap.licon_enclosure": 0.12,
-    "psdm.tap_enclosure": 0.125,
-    "nsdm.tap_enclosure": 0.125,
-    "nwell.tap_enclosure": 0.18,
     "nwell.width": 0.84,
     # local interconnect and metals
     "li1.width": 0.17,
@@ -88,6 +85,19 @@ DEVICES = {
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",
+}
+
+# tap rings drawn by olicap.draw.rings; cuts alternate along the centre line, each at its offset
+TAP = {
+    "active": "tap",
+    "implant": {"ptap": "psdm", "ntap": "nsdm"},
+    "implant_enclosure": 0.125,
+    "well": "nwell",
+    "well_enclosure": 0.18,
+    "width": {"ptap": 0.41, "ntap": 0.41},
+    "metals": ["li1", "met1"],
+    "cuts": [("licon", 0.0), ("mcon", 0.22)],
+    "pitch": 0.44,
 }
 
 # MOS rows drawn by olicap.draw.mos

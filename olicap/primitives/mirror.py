@@ -4,7 +4,7 @@ cascode gates share VCAS."""
 
 from olicap.draw import mos
 from olicap.draw.geometry import Canvas
-from olicap.draw.rings import TAP_WIDTH, ring_around
+from olicap.draw.rings import ring_around, tap_width
 from olicap.primitives import Drawn
 
 
@@ -38,8 +38,9 @@ def generate(kit, name, ratio=2, reference_pairs=1, finger_width=2.0, length=1.0
     (source,) = buses["VSS"]
     half = mos.BUS_WIDTH / 2
     canvas.box("met2", outer[0], source - half, outer[2], source + half)
-    for ring in (outer[0], outer[2] - TAP_WIDTH):
-        canvas.cut("via1", ring + TAP_WIDTH / 2, source)
+    ring = tap_width(kit, "ptap")
+    for x in (outer[0], outer[2] - ring):
+        canvas.cut("via1", x + ring / 2, source)
 
     devices = mos.schematic_devices(rows, "nfet", kit, finger_width, length, "VSS")
     ports = ["IN", "OUT", "VCAS", "VSS"]
