@@ -15,6 +15,8 @@ def cells(kit_name):
     if kit.NAME == "sg13g2":
         return [
             guard_ring.generate(kit, "guard_ring", 10.0, 10.0, "ptap"),
+            transistor.generate(kit, "nfet_3f", "nfet", fingers=3, finger_width=1.5, length=0.13),
+            transistor.generate(kit, "pfet_4f", "pfet", fingers=4, finger_width=2.0, length=0.35),
         ]
     return [
         mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),

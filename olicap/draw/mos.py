@@ -15,6 +15,8 @@ BUS_PITCH = 0.80
 BUS_GAP = 0.90
 STRAP = 0.29
 LI_WIDTH = 0.33
+BUS_LAYER = "met2"
+BUS_VIA = "via1"
 
 
 @dataclasses.dataclass(frozen=True)

@@ -107,10 +107,16 @@ TAP = {
     "pitch": 0.36,
 }
 
-# MOS devices placed as the kit's PCells
+# MOS rows of the kit's PCells, drawn by olicap.draw.pcell_mos. sd_width is the PCell's gate
+# pitch less its length; head_rise is from the Activ edge to the gate contact's centre, so that
+# the head's Metal1 stays 0.18 from the source and drain Metal1.
 MOS = {
     "nfet": {"device": DEVICES["nfet"], "pcell": "nmos", "well": None, "ring": "ptap"},
     "pfet": {"device": DEVICES["pfet"], "pcell": "pmos", "well": "NWell", "ring": "ntap"},
     "length": (0.13, 10.0),
     "finger_width": (0.3, 10.0),
+    "pcell_layers": ["Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell"],
+    "sd_width": 0.38,
+    "island_gap": 0.30,
+    "head_rise": 0.32,
 }
