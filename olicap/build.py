@@ -15,6 +15,10 @@ def cells(kit_name):
     if kit.NAME == "sg13g2":
         return [
             guard_ring.generate(kit, "guard_ring", 10.0, 10.0, "ptap"),
+            pair.generate(kit, "pair_id_n", "interdigitated", "nfet"),
+            pair.generate(kit, "pair_id_p", "interdigitated", "pfet"),
+            pair.generate(kit, "pair_cc_n", "common_centroid", "nfet"),
+            pair.generate(kit, "pair_cc_p", "common_centroid", "pfet"),
             transistor.generate(kit, "nfet_3f", "nfet", fingers=3, finger_width=1.5, length=0.13),
             transistor.generate(kit, "pfet_4f", "pfet", fingers=4, finger_width=2.0, length=0.35),
         ]

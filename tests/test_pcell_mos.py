@@ -8,7 +8,7 @@ import pytest
 from olicap import kits
 from olicap.draw import pcell_mos, rows_for
 from olicap.draw.geometry import Canvas
-from olicap.primitives import transistor
+from olicap.primitives import pair, transistor
 
 KIT = kits.load("sg13g2")
 A = pcell_mos.Device("MA", "DA", "GA", "S")
@@ -105,4 +105,16 @@ def test_transistor_line_gives_total_width_and_gates(kind, fingers, width, lengt
     assert line in drawn.spice
     assert not re.search(r"(?i)\bm\s*=", drawn.spice)
     assert drawn.declaration["guard_ring"] == {"kind": KIT.MOS[kind]["ring"], "net": "B"}
+
+
+def test_short_gates_leave_no_room_for_drains_between_heads():
+    with pytest.raises(ValueError, match="no room for a drain strap"):
+        pair.generate(KIT, "pair_short", length=0.3)
+    pair.generate(KIT, "pair_long", length=0.4)
+
+
+def test_pair_lists_total_width_and_gates():
+    text = pair.generate(KIT, "pair_x", "common_centroid", "pfet", finger_width=1.5, length=0.5, pairs=4).spice
+    assert "XMA DA GA S VDD sg13_lv_pmos w=12u l=0.5u ng=8" in text
+    assert not re.search(r"(?i)\bm\s*=", text)
 

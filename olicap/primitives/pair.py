@@ -2,7 +2,7 @@
 rows, AB over BA). Both have a shared source, dummy fingers at both ends and drains routed the
 same way for both sides."""
 
-from olicap.draw import mos
+from olicap.draw import rows_for
 from olicap.draw.geometry import Canvas
 from olicap.draw.rings import ring_around
 from olicap.primitives import Drawn
@@ -12,6 +12,7 @@ def generate(kit, name, style="interdigitated", kind="nfet", finger_width=2.0, l
     """pairs: finger pairs of each side. The interdigitated row repeats A B B A; the common-centroid
     pair splits each side's pairs over two rows."""
     body = "VSS" if kind == "nfet" else "VDD"
+    mos = rows_for(kit)
     a = mos.Device("MA", "DA", "GA", "S")
     b = mos.Device("MB", "DB", "GB", "S")
     canvas = Canvas(kit, name)
