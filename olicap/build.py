@@ -19,6 +19,7 @@ def cells(kit_name):
             pair.generate(kit, "pair_id_p", "interdigitated", "pfet"),
             pair.generate(kit, "pair_cc_n", "common_centroid", "nfet"),
             pair.generate(kit, "pair_cc_p", "common_centroid", "pfet"),
+            mirror.generate(kit, "mirror_n", ratio=2, length=2.0),
             transistor.generate(kit, "nfet_3f", "nfet", fingers=3, finger_width=1.5, length=0.13),
             transistor.generate(kit, "pfet_4f", "pfet", fingers=4, finger_width=2.0, length=0.35),
         ]

@@ -8,7 +8,7 @@ import pytest
 from olicap import kits
 from olicap.draw import pcell_mos, rows_for
 from olicap.draw.geometry import Canvas
-from olicap.primitives import pair, transistor
+from olicap.primitives import mirror, pair, transistor
 
 KIT = kits.load("sg13g2")
 A = pcell_mos.Device("MA", "DA", "GA", "S")
@@ -118,3 +118,8 @@ def test_pair_lists_total_width_and_gates():
     assert "XMA DA GA S VDD sg13_lv_pmos w=12u l=0.5u ng=8" in text
     assert not re.search(r"(?i)\bm\s*=", text)
 
+
+def test_mirror_ratio_is_a_parameter():
+    text = mirror.generate(KIT, "mirror_x", ratio=4).spice
+    assert "XM1 N1 IN VSS VSS sg13_lv_nmos w=4u l=1u ng=2" in text
+    assert "XM4 OUT VCAS N2 VSS sg13_lv_nmos w=16u l=1u ng=8" in text

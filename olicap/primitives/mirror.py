@@ -2,7 +2,7 @@
 one row with their sources at VSS, and the cascodes sit in the row above in the same order. The
 cascode gates share VCAS."""
 
-from olicap.draw import mos
+from olicap.draw import rows_for
 from olicap.draw.geometry import Canvas
 from olicap.draw.rings import ring_around, tap_width
 from olicap.primitives import Drawn
@@ -11,6 +11,7 @@ from olicap.primitives import Drawn
 def generate(kit, name, ratio=2, reference_pairs=1, finger_width=2.0, length=1.0):
     """ratio: output over reference current, a whole number; reference_pairs: finger pairs of the
     reference device. The output pairs are split evenly on both sides of the reference."""
+    mos = rows_for(kit)
     output_pairs = ratio * reference_pairs
     if int(ratio) != ratio or ratio < 1 or output_pairs % 2:
         raise ValueError(f"ratio {ratio} with {reference_pairs} reference pairs gives no even split of the output")
@@ -37,10 +38,10 @@ def generate(kit, name, ratio=2, reference_pairs=1, finger_width=2.0, length=1.0
     # the source bus runs out to the ring on both sides, so sources and body are one net
     (source,) = buses["VSS"]
     half = mos.BUS_WIDTH / 2
-    canvas.box("met2", outer[0], source - half, outer[2], source + half)
+    canvas.box(mos.BUS_LAYER, outer[0], source - half, outer[2], source + half)
     ring = tap_width(kit, "ptap")
     for x in (outer[0], outer[2] - ring):
-        canvas.cut("via1", x + ring / 2, source)
+        canvas.cut(mos.BUS_VIA, x + ring / 2, source)
 
     devices = mos.schematic_devices(rows, "nfet", kit, finger_width, length, "VSS")
     ports = ["IN", "OUT", "VCAS", "VSS"]
