@@ -1,13 +1,16 @@
 * pair: systematic offset of each differential pair, no mismatch
-* The positive input is swept around a fixed negative input at 0.9 V; the offset is the
-* input difference at which the two drain currents are equal. Drains are held by sources.
+* A differential input is swept around zero, split evenly about a common mode at half the supply;
+* the offset is the input difference at which the two drain currents are equal. Drains are held
+* by sources at two thirds (NMOS) and one third (PMOS) of the supply.
 
 .param vdd=1.8 itail=20u
 vsup vdd 0 {vdd}
-vinn gn 0 0.9
-vinp gp 0 0.9
+ecm cm 0 vdd 0 0.5
+vdiff diff 0 0
+einp gp cm diff 0 0.5
+einn gn cm diff 0 -0.5
 
-* NMOS pairs: tail current to ground, drains at two thirds of the supply
+* NMOS pairs: tail current to ground
 xidn ida idb gp gn ids 0 pair_id_n
 iidn ids 0 {itail}
 vidna ida dn 0
@@ -18,7 +21,7 @@ vccna cda dn 0
 vccnb cdb dn 0
 edn dn 0 vdd 0 0.6667
 
-* PMOS pairs: tail current from the supply, drains at a third of the supply
+* PMOS pairs: tail current from the supply
 xidp ipa ipb gp gn ips vdd pair_id_p
 iidp vdd ips {itail}
 vidpa ipa dp 0
@@ -30,7 +33,7 @@ vccpb qpb dp 0
 edp dp 0 vdd 0 0.3333
 
 .control
-dc vinp 0.895 0.905 5u
+dc vdiff -5m 5m 5u
 let bal_idn = i(vidna) - i(vidnb)
 let bal_ccn = i(vccna) - i(vccnb)
 let bal_idp = i(vidpa) - i(vidpb)
@@ -39,19 +42,19 @@ meas dc vbal_idn when bal_idn=0
 meas dc vbal_ccn when bal_ccn=0
 meas dc vbal_idp when bal_idp=0
 meas dc vbal_ccp when bal_ccp=0
-let offset_signed_uv = (vbal_idn - 0.9) * 1e6
+let offset_signed_uv = vbal_idn * 1e6
 print offset_signed_uv
 let offset_uv = abs(offset_signed_uv)
 print offset_uv
-let offset_signed_uv = (vbal_ccn - 0.9) * 1e6
+let offset_signed_uv = vbal_ccn * 1e6
 print offset_signed_uv
 let offset_uv = abs(offset_signed_uv)
 print offset_uv
-let offset_signed_uv = (vbal_idp - 0.9) * 1e6
+let offset_signed_uv = vbal_idp * 1e6
 print offset_signed_uv
 let offset_uv = abs(offset_signed_uv)
 print offset_uv
-let offset_signed_uv = (vbal_ccp - 0.9) * 1e6
+let offset_signed_uv = vbal_ccp * 1e6
 print offset_signed_uv
 let offset_uv = abs(offset_signed_uv)
 print offset_uv

@@ -2,9 +2,13 @@ import math
 
 import pytest
 
+from olicap import build
 from tests.cases import decks, unbalanced
 
+KITS = ["sky130", "sg13g2"]
 PAIRS = ["pair_id_n", "pair_cc_n", "pair_id_p", "pair_cc_p"]
+# gate length of each kit's mirror in olicap.build
+MIRROR_LENGTH = {"sky130": 1.0, "sg13g2": 2.0}
 # what the test adds to the pair bench: each pair's gm (the slope of the current difference
 # against the swept input) and drain current at balance
 GM_LINES = []
@@ -14,21 +18,39 @@ for short, source in (("idn", "vidna"), ("ccn", "vccna"), ("idp", "vidpa"), ("cc
                  f"meas dc id_{short} find i({source}) when bal_{short}=0"]
 
 
-def test_schematic_pairs_have_no_offset(built, tmp_path):
-    netlists = [built / "spice" / f"{name}.spice" for name in PAIRS]
-    text = decks.run_bench("pair.sp", netlists, tmp_path)
+@pytest.fixture(scope="module")
+def built_sg13g2(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build_sg13g2")
+    for cell in build.cells("sg13g2"):
+        if cell.name in PAIRS + ["mirror_n"]:
+            cell.write(folder / "gds", folder / "spice")
+    return folder
+
+
+@pytest.fixture
+def built_kit(request):
+    """The built folder of the kit the test is parametrized with."""
+    return request.getfixturevalue("built" if request.param == "sky130" else "built_sg13g2"), request.param
+
+
+@pytest.mark.parametrize("built_kit, limit", [("sky130", 0.5), ("sg13g2", 0.01)], indirect=["built_kit"])
+def test_schematic_pairs_have_no_offset(built_kit, limit, tmp_path):
+    folder, kit = built_kit
+    netlists = [folder / "spice" / f"{name}.spice" for name in PAIRS]
+    text = decks.run_bench("pair.sp", netlists, tmp_path, kit=kit)
     offsets = decks.values(text, "offset_uv")
     assert len(offsets) == 4
-    assert all(offset < 0.5 for offset in offsets)
+    assert all(offset < limit for offset in offsets)
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("fingers_a, fingers_b, sign", [(20, 21, 1), (21, 20, -1)])
-def test_unbalanced_pair_against_hand_value(tmp_path, fingers_a, fingers_b, sign):
+def test_unbalanced_pair_against_hand_value(tmp_path, kit, fingers_a, fingers_b, sign):
     """With 21 equal fingers against 20, one side conducts 21/20 as much at the same gate voltage,
     so the input that balances the currents is ln(21/20) Id / gm. The stronger side needs the
     weaker gate drive: a lower gate on an NMOS pair, a higher one on a PMOS pair."""
-    (tmp_path / "pairs.spice").write_text(unbalanced.pairs(fingers_a, fingers_b))
-    text = decks.run_bench("pair.sp", [tmp_path / "pairs.spice"], tmp_path, GM_LINES)
+    (tmp_path / "pairs.spice").write_text(unbalanced.pairs(fingers_a, fingers_b, kit=kit))
+    text = decks.run_bench("pair.sp", [tmp_path / "pairs.spice"], tmp_path, GM_LINES, kit=kit)
     signed = decks.values(text, "offset_signed_uv")
     assert len(signed) == 4
     for index, (short, polarity) in enumerate((("idn", 1), ("ccn", 1), ("idp", -1), ("ccp", -1))):
@@ -40,17 +62,28 @@ def test_unbalanced_pair_against_hand_value(tmp_path, fingers_a, fingers_b, sign
         assert abs(signed[index]) == pytest.approx(expected, rel=0.05)
 
 
-def test_schematic_mirror_is_near_its_ratio(built, tmp_path):
-    text = decks.run_bench("mirror.sp", [built / "spice" / "mirror_n.spice"], tmp_path)
-    assert decks.values(text, "ratio_error_pct")[0] < 0.2
+# SG13G2's cascode leaves about 0.24 % at tt with the output at half the supply, from the
+# cascodes' output resistance; the spec's 0.5 % holds on the extracted cell at every corner
+@pytest.mark.parametrize("built_kit, limit", [("sky130", 0.2), ("sg13g2", 0.3)], indirect=["built_kit"])
+def test_schematic_mirror_is_near_its_ratio(built_kit, limit, tmp_path):
+    folder, kit = built_kit
+    text = decks.run_bench("mirror.sp", [folder / "spice" / "mirror_n.spice"], tmp_path, kit=kit)
+    assert decks.values(text, "ratio_error_pct")[0] < limit
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("scale_reference, scale_output", [(1.0, 1.01), (1.01, 1.0)])
-def test_unbalanced_mirror_against_hand_value(tmp_path, scale_reference, scale_output):
+def test_unbalanced_mirror_against_hand_value(tmp_path, kit, scale_reference, scale_output):
     """Output fingers 1 % wider give 1 % more current; reference fingers 1 % wider give 1/1.01."""
-    (tmp_path / "base.spice").write_text(unbalanced.mirror())
-    base = decks.values(decks.run_bench("mirror.sp", [tmp_path / "base.spice"], tmp_path), "ratio_signed_pct")[0]
-    (tmp_path / "skewed.spice").write_text(unbalanced.mirror(scale_reference, scale_output))
-    skewed = decks.values(decks.run_bench("mirror.sp", [tmp_path / "skewed.spice"], tmp_path), "ratio_signed_pct")[0]
+    length = MIRROR_LENGTH[kit]
+    (tmp_path / "base.spice").write_text(unbalanced.mirror(length=length, kit=kit))
+    base = decks.values(decks.run_bench("mirror.sp", [tmp_path / "base.spice"], tmp_path, kit=kit), "ratio_signed_pct")[0]
+    (tmp_path / "skewed.spice").write_text(unbalanced.mirror(scale_reference, scale_output, length=length, kit=kit))
+    skewed = decks.values(decks.run_bench("mirror.sp", [tmp_path / "skewed.spice"], tmp_path, kit=kit), "ratio_signed_pct")[0]
     expected = (1 + base / 100) * (1.01 if scale_output > 1 else 1 / 1.01) * 100 - 100
     assert skewed == pytest.approx(expected, abs=0.05)
+
+
+def test_bench_on_an_unknown_kit_fails(tmp_path):
+    with pytest.raises(ValueError, match="no models for kit 'nokit'"):
+        decks.run_bench("pair.sp", [], tmp_path, kit="nokit")
