@@ -1,14 +1,18 @@
 * pair: systematic offset of each differential pair, no mismatch
-* A differential input is swept around zero, split evenly about a common mode at half the supply;
-* the offset is the input difference at which the two drain currents are equal. Drains are held
-* by sources at two thirds (NMOS) and one third (PMOS) of the supply.
+* A differential input is swept around zero, split evenly about the common mode; the offset is
+* the input difference at which the two drain currents are equal. The PMOS pairs' common mode is
+* a third of the supply, which keeps their tail below the supply on SKY130 (VSG near 1 V).
+* Drains are held by sources at two thirds (NMOS) and one third (PMOS) of the supply.
 
 .param vdd=1.8 itail=20u
 vsup vdd 0 {vdd}
-ecm cm 0 vdd 0 0.5
 vdiff diff 0 0
-einp gp cm diff 0 0.5
-einn gn cm diff 0 -0.5
+ecmn cmn 0 vdd 0 0.5
+egpn gp cmn diff 0 0.5
+egnn gn cmn diff 0 -0.5
+ecmp cmp 0 vdd 0 0.3333
+egpp gpp cmp diff 0 0.5
+egnp gnp cmp diff 0 -0.5
 
 * NMOS pairs: tail current to ground
 xidn ida idb gp gn ids 0 pair_id_n
@@ -22,11 +26,11 @@ vccnb cdb dn 0
 edn dn 0 vdd 0 0.6667
 
 * PMOS pairs: tail current from the supply
-xidp ipa ipb gp gn ips vdd pair_id_p
+xidp ipa ipb gpp gnp ips vdd pair_id_p
 iidp vdd ips {itail}
 vidpa ipa dp 0
 vidpb ipb dp 0
-xccp qpa qpb gp gn qps vdd pair_cc_p
+xccp qpa qpb gpp gnp qps vdd pair_cc_p
 iccp vdd qps {itail}
 vccpa qpa dp 0
 vccpb qpb dp 0

@@ -1,10 +1,4 @@
-"""Rows of MOS fingers on SG13G2, each finger one of the kit's SG13_dev PCells, with our own gate
-heads, Metal1 straps and Metal2 buses.
-
-Neighbouring fingers overlap by one source or drain region, so a row's diffusion, contacts and
-Metal1 come out as the PCell draws them for several gates. The rows take the same island
-description and give the same Row as olicap.draw.mos.
-"""
+"""MOS rows on SG13G2 from the kit's SG13_dev PCells, wired as the rows of olicap.draw.mos."""
 
 import os
 import pathlib
@@ -77,7 +71,8 @@ def finger_cell(canvas, kind, finger_width, length):
         number, datatype = kit.LAYERS[name]
         index = layout.find_layer(number, datatype)
         if index is not None:
-            # merged() makes a copy: a Region read from a cell follows it, and the cell goes below
+            # merged() copies the shapes, because a Region made from a cell still reads that
+            # cell and the cell is deleted below
             shapes[name] = kdb.Region(variant.begin_shapes_rec(index)).merged()
     layout.delete_cell(variant.cell_index())
     if not shapes.get("Activ") or not shapes.get("GatPoly") or not shapes.get("Cont"):
@@ -110,7 +105,9 @@ def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False):
     def box(layer, left, bottom, right, top):
         canvas.box(layer, left, y(bottom), right, y(top))
 
-    # one PCell a finger, merged layer by layer so that shared regions are drawn once
+    # One ng=1 PCell a finger, each placed so that it overlaps its neighbour by one source or
+    # drain region. Merged layer by layer, the row matches the kit's own multi-gate device, and
+    # each finger can belong to any device of the row.
     unit = finger_cell(canvas, kind, finger_width, length)
     placed = {name: kdb.Region() for name in unit}
     for x, _ in fingers:

@@ -107,9 +107,11 @@ TAP = {
     "pitch": 0.36,
 }
 
-# MOS rows of the kit's PCells, drawn by olicap.draw.pcell_mos. sd_width is the PCell's gate
-# pitch less its length; head_rise is from the Activ edge to the gate contact's centre, so that
-# the head's Metal1 stays 0.18 from the source and drain Metal1.
+# MOS rows of the kit's PCells, drawn by olicap.draw.pcell_mos. Of a PCell we keep only the
+# drawing layers below; its pins, text, HeatTrans and the Substrate box that the pmos PCell
+# leaves in one contact region are dropped. sd_width is the PCell's gate pitch less its length,
+# and head_rise the height of the gate contact's centre over the Activ edge, which keeps the
+# head's Metal1 0.19 from the source and drain Metal1.
 MOS = {
     "nfet": {"device": DEVICES["nfet"], "pcell": "nmos", "well": None, "ring": "ptap"},
     "pfet": {"device": DEVICES["pfet"], "pcell": "pmos", "well": "NWell", "ring": "ntap"},
