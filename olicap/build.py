@@ -14,6 +14,8 @@ def cells(kit_name):
     kit = kits.load(kit_name)
     if kit.NAME == "sg13g2":
         return [
+            mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),
+            mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4),
             guard_ring.generate(kit, "guard_ring", 10.0, 10.0, "ptap"),
         ]
     return [

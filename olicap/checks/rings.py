@@ -58,15 +58,28 @@ def _place(box, dbu):
     return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f}, {box.top * dbu:.3f})"
 
 
+def _tap(layout, cell, kit, kind):
+    """Tap of one kind on the kit's TAP layers. A kit with no n+ implant layer marks n+ by the absence of p+."""
+    tap = kit.TAP
+    region = _region(layout, cell, kit, tap["active"])
+    implant = tap["implant"][kind]
+    if implant:
+        region &= _region(layout, cell, kit, implant)
+    else:
+        for other in tap["implant"].values():
+            if other:
+                region -= _region(layout, cell, kit, other)
+    if kind == "ntap":
+        region &= _region(layout, cell, kit, tap["well"])
+    return region
+
+
 def check_guard_ring(layout, cell, kit, ring):
     problems = []
     kind = ring.get("kind")
     if kind not in ("ptap", "ntap"):
         return [f"guard ring kind {kind!r} is neither ptap nor ntap"]
-    tap = _region(layout, cell, kit, "tap") & _region(layout, cell, kit, "psdm" if kind == "ptap" else "nsdm")
-    if kind == "ntap":
-        tap &= _region(layout, cell, kit, "nwell")
-    rings = _closed(tap)
+    rings = _closed(_tap(layout, cell, kit, kind))
     if not rings:
         return [f"no closed {kind} ring: the tap shapes enclose no area"]
     ring_region = kdb.Region()
@@ -74,58 +87,69 @@ def check_guard_ring(layout, cell, kit, ring):
         ring_region.insert(polygon)
     inside = _holes(rings)
 
-    devices = (_region(layout, cell, kit, "diff") | _region(layout, cell, kit, "poly")
-               | _region(layout, cell, kit, "capm"))
-    outside = devices - inside
+    devices = kdb.Region()
+    for name in kit.GUARDED:
+        devices |= _region(layout, cell, kit, name)
+    outside = devices - ring_region - inside
     for box in [polygon.bbox() for polygon in outside.each()][:5]:
         problems.append(f"a device shape lies outside the guard ring at {_place(box, layout.dbu)}")
 
-    for metal in ("li1", "met1"):
+    metals = kit.TAP["metals"]
+    for metal in metals:
         if not _closed(_region(layout, cell, kit, metal) & ring_region):
             problems.append(f"{metal} over the tap ring is not closed")
 
     reach = round(CONTACT_REACH / layout.dbu)
-    for cut in ("licon", "mcon"):
+    for cut, _ in kit.TAP["cuts"]:
         cuts = _region(layout, cell, kit, cut) & ring_region
         bare = ring_region - cuts.sized(reach, reach, 5)
         for box in [polygon.bbox() for polygon in bare.each()][:3]:
             problems.append(f"the ring has no {cut} within {CONTACT_REACH} um of {_place(box, layout.dbu)}")
 
-    net = ring.get("net")
-    metal1 = _region(layout, cell, kit, "met1") & ring_region
-    labels = {text for text, point in _labels(layout, cell, kit, "met1.label")
-              if metal1.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count()}
+    net, metal = ring.get("net"), metals[-1]
+    wire = _region(layout, cell, kit, metal) & ring_region
+    labels = {text for text, point in _labels(layout, cell, kit, f"{metal}.label")
+              if wire.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count()}
     if net not in labels:
-        problems.append(f"no met1 label {net!r} on the ring (found {sorted(labels) or 'none'})")
+        problems.append(f"no {metal} label {net!r} on the ring (found {sorted(labels) or 'none'})")
     return problems
 
 
 def _connectivity(layout, cell, kit):
+    """Nets of the array's plates and wiring. The top cut counts only over the capacitor and the
+    tie cut only off it, which splits one layer where a kit uses the same cut for both."""
+    mim = kit.MIM
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    names = ["capacitor", "top", "bottom", "top_cut", "tie_cut", "plate_cut", "stub", "track_cut", "track", "collector"]
     layers = {}
-    for name in ("capm", "via3", "met4", "met3", "via2", "met2", "via1", "met1"):
+    for name in dict.fromkeys(mim[role] for role in names):
         number, datatype = kit.LAYERS[name]
         layers[name] = l2n.make_layer(layout.layer(number, datatype), name)
-    on_capm = layers["via3"] & layers["capm"]
-    off_capm = layers["via3"] - layers["capm"]
-    l2n.register(on_capm, "via3_capm")
-    l2n.register(off_capm, "via3_met3")
-    for name in ("capm", "met4", "met3", "met2", "met1", "via2", "via1"):
+    capacitor, top, bottom = (layers[mim[role]] for role in ("capacitor", "top", "bottom"))
+    on_capacitor = layers[mim["top_cut"]] & capacitor
+    off_capacitor = layers[mim["tie_cut"]] - capacitor
+    l2n.register(on_capacitor, "top_cut_on_capacitor")
+    l2n.register(off_capacitor, "tie_cut_off_capacitor")
+
+    metals = [mim[role] for role in ("top", "bottom", "stub", "track", "collector")]
+    for name in dict.fromkeys([mim["capacitor"], *metals, mim["plate_cut"], mim["track_cut"]]):
         l2n.connect(layers[name])
-    l2n.connect(on_capm)
-    l2n.connect(off_capm)
-    l2n.connect(layers["met4"], on_capm)
-    l2n.connect(on_capm, layers["capm"])
-    l2n.connect(layers["met4"], off_capm)
-    l2n.connect(off_capm, layers["met3"])
-    l2n.connect(layers["met3"], layers["via2"])
-    l2n.connect(layers["via2"], layers["met2"])
-    l2n.connect(layers["met2"], layers["via1"])
-    l2n.connect(layers["via1"], layers["met1"])
-    for metal in ("met1", "met2", "met4"):
-        number, datatype = kit.LAYERS[f"{metal}.label"]
-        labels = l2n.make_text_layer(layout.layer(number, datatype), f"{metal}_label")
-        l2n.connect(layers[metal], labels)
+    l2n.connect(on_capacitor)
+    l2n.connect(off_capacitor)
+    l2n.connect(top, on_capacitor)
+    l2n.connect(on_capacitor, capacitor)
+    l2n.connect(top, off_capacitor)
+    l2n.connect(off_capacitor, bottom)
+    for upper, cut, lower in ((mim["bottom"], mim["plate_cut"], mim["stub"]),
+                              (mim["stub"], mim["track_cut"], mim["track"]),
+                              (mim["collector"], mim["track_cut"], mim["track"])):
+        l2n.connect(layers[upper], layers[cut])
+        l2n.connect(layers[cut], layers[lower])
+    for metal in dict.fromkeys(metals):
+        if f"{metal}.label" in kit.LAYERS:
+            number, datatype = kit.LAYERS[f"{metal}.label"]
+            labels = l2n.make_text_layer(layout.layer(number, datatype), f"{metal}_label")
+            l2n.connect(layers[metal], labels)
     l2n.extract_netlist()
     return l2n, layers
 
@@ -142,9 +166,10 @@ def check_dummy_ring(layout, cell, kit, ring):
     rows, columns, reference = ring.get("rows"), ring.get("columns"), ring.get("reference")
     if not (isinstance(rows, int) and isinstance(columns, int) and rows >= 3 and columns >= 3 and reference):
         return [f"the dummy ring declaration needs rows and columns of at least 3 and a reference net: {ring}"]
-    units = [polygon.bbox() for polygon in _region(layout, cell, kit, "capm").each()]
+    capacitor = kit.MIM["capacitor"]
+    units = [polygon.bbox() for polygon in _region(layout, cell, kit, capacitor).each()]
     if not units:
-        return ["no capacitor units (capm) in the layout"]
+        return [f"no capacitor units ({capacitor}) in the layout"]
     dbu = layout.dbu
     xs = _columns(box.center().x * dbu for box in units)
     ys = _columns(box.center().y * dbu for box in units)
@@ -177,8 +202,9 @@ def check_dummy_ring(layout, cell, kit, ring):
                 problems.append(f"no dummy unit at {place}")
                 continue
             centre = at[(row, column)].center()
-            top = l2n.probe_net(layers["capm"], kdb.DPoint(centre.x * dbu, centre.y * dbu))
-            bottom = l2n.probe_net(layers["met3"], kdb.DPoint(centre.x * dbu, centre.y * dbu))
+            point = kdb.DPoint(centre.x * dbu, centre.y * dbu)
+            top = l2n.probe_net(layers[capacitor], point)
+            bottom = l2n.probe_net(layers[kit.MIM["bottom"]], point)
             if top is None or bottom is None or top.cluster_id != bottom.cluster_id:
                 problems.append(f"the unit at {place} is not a dummy: its plates are on different nets")
             elif top.name != reference:

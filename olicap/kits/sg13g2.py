@@ -114,3 +114,49 @@ MOS = {
     "length": (0.13, 10.0),
     "finger_width": (0.3, 10.0),
 }
+
+# MIM arrays drawn by olicap.primitives.mim_array: cap_cmim between Metal5 and TopMetal1
+MIM = {
+    "device": DEVICES["mim"],
+    "size": "w={width:g}u l={length:g}u",
+    "capacitor": "MIM",
+    "bottom": "Metal5",
+    "top": "TopMetal1",
+    "top_cut": "Vmim",
+    "tie_cut": "TopVia1",
+    "plate_cut": "Via4",
+    "stub": "Metal4",
+    "track_cut": "Via3",
+    "track": "Metal3",
+    "collector": "Metal4",
+    "min_unit": max(RULES["MIM.width"], RULES["TopMetal1.width"]),
+    "bottom_enclosure": RULES["MIM.Metal5_enclosure"],
+    # Magic's MIM.i keeps Via4 0.81 um from the MIM
+    "plate_extension": 1.15,
+    "column_gap": 1.10,
+    "row_gap": 1.10,
+    # Vmim at the spacing that the kit's cmim PCell draws
+    "top_cut_margin": RULES["MIM.Vmim_enclosure"],
+    "top_cut_pitch": 1.26,
+    "stub_offset": 0.20,
+    "stub_width": 0.30,
+    "stub_track_enclosure": RULES["Metaln.Vian_end_enclosure"],
+    "stub_plate_enclosure": RULES["Metaln.Vian_end_enclosure"],
+    "track_start": 1.15,
+    "track_width": 0.24,
+    "track_pitch": 0.46,
+    "track_enclosure": RULES["Metaln.Vian_end_enclosure"],
+    "collector_pitch": 0.50,
+    "collector_width": 0.26,
+    "port_drop": 1.20,
+    "tie": "outward",
+    "tie_distance": 1.22,
+    "tie_width": RULES["TopMetal1.width"],
+    "tie_enclosure": RULES["TopMetal1.TopVia1_enclosure"],
+    "tie_plate_enclosure": RULES["Metal5.TopVia1_enclosure"],
+    "join": "sheet",
+    "pin_length": RULES["TopMetal1.width"],
+}
+
+# devices that a guard ring must surround, for olicap.checks.rings; the ring's own Activ is left out
+GUARDED = ["Activ", "GatPoly", "MIM"]

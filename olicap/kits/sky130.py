@@ -116,3 +116,50 @@ MOS = {
     "npc_enclosure": 0.10,
     "island_gap": 0.40,
 }
+
+# MIM arrays drawn by olicap.primitives.mim_array: plates, the wiring below the bottom plate and
+# the way top plates are joined and dummies tied
+MIM = {
+    "device": DEVICES["mim"],
+    "size": "w={width:g} l={length:g}",
+    "capacitor": "capm",
+    "bottom": "met3",
+    "top": "met4",
+    "top_cut": "via3",
+    "tie_cut": "via3",
+    "plate_cut": "via2",
+    "stub": "met2",
+    "track_cut": "via1",
+    "track": "met1",
+    "collector": "met2",
+    "min_unit": RULES["capm.width"],
+    "bottom_enclosure": RULES["capm.met3_enclosure"],
+    "plate_extension": 0.60,
+    "column_gap": 1.32,
+    "row_gap": 1.26,
+    "top_cut_margin": RULES["capm.via3_enclosure"] + 0.06,
+    "top_cut_pitch": 0.40,
+    "stub_offset": 0.20,
+    "stub_width": 0.30,
+    "stub_track_enclosure": RULES["met2.via1_end_enclosure"],
+    "stub_plate_enclosure": RULES["met2.via2_end_enclosure"],
+    "track_start": 0.20,
+    "track_width": 0.26,
+    "track_pitch": 0.40,
+    "track_enclosure": RULES["met1.via1_end_enclosure"],
+    "collector_pitch": 0.50,
+    "collector_width": 0.30,
+    "port_drop": 1.20,
+    "tie": "corner",
+    "tie_offset": 0.30,
+    "tie_width": 0.40,
+    "tie_enclosure": RULES["met4.via3_enclosure"],
+    "join": "straps",
+    "strap_width": 0.50,
+    "spine_width": 0.60,
+    "spine_overhang": 1.0,
+    "pin_length": 0.60,
+}
+
+# devices that a guard ring must surround, for olicap.checks.rings
+GUARDED = ["diff", "poly", "capm"]

@@ -5,15 +5,6 @@ import math
 from olicap.draw.geometry import Canvas
 from olicap.primitives import Drawn
 
-TRACK_PITCH = 0.40
-TRACK_WIDTH = 0.26
-TRACK_START = 0.20
-COLLECTOR_PITCH = 0.50
-COLLECTOR_WIDTH = 0.30
-STUB_WIDTH = 0.30
-PLATE_EXTENSION = 0.60
-PORT_DROP = 1.20
-
 
 def centroid_order(weights, rows, columns):
     """Grid of group indices, row by row. Every even group is point-symmetric about the centre."""
@@ -62,99 +53,96 @@ def centroid_order(weights, rows, columns):
 
 
 def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="REF"):
-    """groups: (port, weight) pairs. The top plates join on met4; each group's plates come out on met2."""
-    rules = kit.RULES
+    """groups: (port, weight) pairs. Layers and spacings come from the kit's MIM table."""
+    mim = kit.MIM
+    if unit < mim["min_unit"]:
+        raise ValueError(f"a {unit} um unit is below the kit's {mim['min_unit']} um")
     order = centroid_order([weight for _, weight in groups], rows, columns)
     canvas = Canvas(kit, name)
 
-    pitch_x = unit + 2 * rules["capm.met3_enclosure"] + 1.32
-    pitch_y = unit + rules["capm.met3_enclosure"] + PLATE_EXTENSION + 1.26
+    enclosure, extension = mim["bottom_enclosure"], mim["plate_extension"]
+    pitch_x = unit + 2 * enclosure + mim["column_gap"]
+    pitch_y = unit + enclosure + extension + mim["row_gap"]
     tracks = len(groups) + 1
-    if TRACK_START + tracks * TRACK_PITCH > pitch_y:
+    if mim["track_start"] + tracks * mim["track_pitch"] > pitch_y:
         raise ValueError(f"{tracks} tracks do not fit under a row of {pitch_y} um")
     full_rows, full_columns = rows + 2, columns + 2
 
     def capm_box(grid_row, grid_column):
         x0 = grid_column * pitch_x + (pitch_x - unit) / 2
-        y0 = grid_row * pitch_y + pitch_y - rules["capm.met3_enclosure"] - unit
+        y0 = grid_row * pitch_y + pitch_y - enclosure - unit
         return x0, y0, x0 + unit, y0 + unit
 
     def track_y(grid_row, track):
-        return grid_row * pitch_y + TRACK_START + TRACK_WIDTH / 2 + track * TRACK_PITCH
+        return grid_row * pitch_y + mim["track_start"] + mim["track_width"] / 2 + track * mim["track_pitch"]
 
     def collector_x(track):
-        return -COLLECTOR_PITCH - track * COLLECTOR_PITCH
+        return -mim["collector_pitch"] - track * mim["collector_pitch"]
 
     # every unit, dummies included, with the same plate, top contacts and bottom stub
-    via1 = kit.CUTS["via1"]["size"]
-    stub_top = max(track_y(0, tracks - 1) + via1 / 2, 0) + rules["met2.via1_end_enclosure"]
+    track_cut = kit.CUTS[mim["track_cut"]]["size"]
+    plate_cut = kit.CUTS[mim["plate_cut"]]["size"]
+    stub_top = max(track_y(0, tracks - 1) + track_cut / 2, 0) + mim["stub_track_enclosure"]
     reaches = {}
     for grid_row in range(full_rows):
         for grid_column in range(full_columns):
             active = 0 < grid_row <= rows and 0 < grid_column <= columns
             track = order[grid_row - 1][grid_column - 1] if active else len(groups)
             x0, y0, x1, y1 = capm_box(grid_row, grid_column)
-            enclosure = rules["capm.met3_enclosure"]
-            canvas.box("capm", x0, y0, x1, y1)
-            canvas.box("met3", x0 - enclosure, y0 - PLATE_EXTENSION, x1 + enclosure, y1 + enclosure)
-            canvas.box("met4", x0, y0, x1, y1)
-            _top_contacts(canvas, rules, x0, y0, x1, y1)
+            canvas.box(mim["capacitor"], x0, y0, x1, y1)
+            canvas.box(mim["bottom"], x0 - enclosure, y0 - extension, x1 + enclosure, y1 + enclosure)
+            canvas.box(mim["top"], x0, y0, x1, y1)
+            _top_contacts(canvas, mim, x0, y0, x1, y1)
 
-            stub_x = x0 + 0.2
-            via2_y = y0 - PLATE_EXTENSION + 0.2
-            canvas.cut("via2", stub_x, via2_y)
-            bottom = track_y(grid_row, 0) - via1 / 2 - rules["met2.via1_end_enclosure"]
-            end = max(grid_row * pitch_y + stub_top, via2_y + 0.1 + rules["met2.via2_end_enclosure"])
-            canvas.box("met2", stub_x - STUB_WIDTH / 2, bottom, stub_x + STUB_WIDTH / 2, end)
-            canvas.cut("via1", stub_x, track_y(grid_row, track))
+            stub_x = x0 + mim["stub_offset"]
+            plate_cut_y = y0 - extension + mim["stub_offset"]
+            canvas.cut(mim["plate_cut"], stub_x, plate_cut_y)
+            bottom = track_y(grid_row, 0) - track_cut / 2 - mim["stub_track_enclosure"]
+            end = max(grid_row * pitch_y + stub_top, plate_cut_y + plate_cut / 2 + mim["stub_plate_enclosure"])
+            canvas.box(mim["stub"], stub_x - mim["stub_width"] / 2, bottom, stub_x + mim["stub_width"] / 2, end)
+            canvas.cut(mim["track_cut"], stub_x, track_y(grid_row, track))
             reaches[(grid_row, track)] = max(reaches.get((grid_row, track), -1e9), stub_x)
 
             if not active:
-                # dummy: top plate to its own bottom plate beside the capacitor
-                tie_x, tie_y = x1 - 0.3, y0 - 0.3
-                canvas.cut("via3", tie_x, tie_y)
-                canvas.box("met4", tie_x - 0.2, tie_y - 0.1 - rules["met4.via3_enclosure"], tie_x + 0.2, y0)
+                if mim["tie"] == "corner":
+                    _corner_tie(canvas, mim, x0, y0, x1, y1)
+                else:
+                    outward = ((0, -1) if grid_row == 0 else (0, 1) if grid_row == full_rows - 1
+                               else (-1, 0) if grid_column == 0 else (1, 0))
+                    _outward_tie(canvas, mim, (x0, y0, x1, y1), outward)
 
-    # met1 tracks from each unit's stub to the group's collector on the left
+    # tracks from each unit's stub to the group's collector on the left
     for (grid_row, track), right in sorted(reaches.items()):
         y = track_y(grid_row, track)
-        left = collector_x(track) - via1 / 2 - rules["met1.via1_end_enclosure"]
-        end = right + via1 / 2 + rules["met1.via1_end_enclosure"]
-        canvas.box("met1", left, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
-        canvas.cut("via1", collector_x(track), y)
+        left = collector_x(track) - track_cut / 2 - mim["track_enclosure"]
+        end = right + track_cut / 2 + mim["track_enclosure"]
+        canvas.box(mim["track"], left, y - mim["track_width"] / 2, end, y + mim["track_width"] / 2)
+        canvas.cut(mim["track_cut"], collector_x(track), y)
 
-    # met2 collectors down to the ports below the array
+    # collectors down to the ports below the array
     ports = [port for port, _ in groups] + [reference]
+    half = mim["collector_width"] / 2
     for track, port in enumerate(ports):
         x = collector_x(track)
         highest = max(track_y(grid_row, track) for grid_row, used in reaches if used == track)
-        top_end = highest + via1 / 2 + rules["met2.via1_end_enclosure"]
-        canvas.box("met2", x - COLLECTOR_WIDTH / 2, -PORT_DROP, x + COLLECTOR_WIDTH / 2, top_end)
-        canvas.pin("met2", port, x - COLLECTOR_WIDTH / 2, -PORT_DROP, x + COLLECTOR_WIDTH / 2, -PORT_DROP + 0.6)
+        top_end = highest + track_cut / 2 + mim["stub_track_enclosure"]
+        canvas.box(mim["collector"], x - half, -mim["port_drop"], x + half, top_end)
+        canvas.pin(mim["collector"], port, x - half, -mim["port_drop"], x + half, -mim["port_drop"] + mim["pin_length"])
 
-    # top plates: a strap along each row, into a spine beside the last active column
-    strap = 0.5
-    spine_x = capm_box(1, columns)[2] + (pitch_x - unit) / 2
-    for grid_row in range(1, rows + 1):
-        for grid_column in range(1, columns + 1):
-            x0, y0, x1, y1 = capm_box(grid_row, grid_column)
-            end = capm_box(grid_row, grid_column + 1)[0] if grid_column < columns else spine_x
-            canvas.box("met4", x1, y1 - strap, end, y1)
-    spine_bottom = capm_box(1, columns)[3] - strap
-    spine_top = full_rows * pitch_y + 1.0
-    canvas.box("met4", spine_x - 0.3, spine_bottom, spine_x + 0.3, spine_top)
-    canvas.pin("met4", top, spine_x - 0.3, spine_top - 0.6, spine_x + 0.3, spine_top)
+    if mim["join"] == "straps":
+        _straps(canvas, mim, capm_box, rows, columns, pitch_x, full_rows * pitch_y, unit, top)
+    else:
+        _sheet(canvas, mim, capm_box, rows, columns, top)
 
-    device = kit.DEVICES["mim"]
-    size = f"w={unit:g} l={unit:g}"
+    size = mim["size"].format(width=unit, length=unit)
     lines = [f"* {name}: written by olicap.primitives.mim_array", f".subckt {name} {top} {' '.join(ports)}"]
     count = 0
     for row in order:
         for group in row:
-            lines.append(f"XU{count} {top} {groups[group][0]} {device} {size}")
+            lines.append(f"XU{count} {top} {groups[group][0]} {mim['device']} {size}")
             count += 1
     dummies = full_rows * full_columns - rows * columns
-    lines += [f"XD{index} {reference} {reference} {device} {size}" for index in range(dummies)]
+    lines += [f"XD{index} {reference} {reference} {mim['device']} {size}" for index in range(dummies)]
     lines.append(".ends")
 
     declaration = {
@@ -167,11 +155,79 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     return Drawn(name, canvas, [top, *ports], "\n".join(lines) + "\n", declaration)
 
 
-def _top_contacts(canvas, rules, x0, y0, x1, y1):
-    margin = rules["capm.via3_enclosure"] + 0.06
-    size, pitch = 0.2, 0.4
+def _top_contacts(canvas, mim, x0, y0, x1, y1):
+    size = canvas.kit.CUTS[mim["top_cut"]]["size"]
+    margin, pitch = mim["top_cut_margin"], mim["top_cut_pitch"]
     count = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
     span = (count - 1) * pitch
     for column in range(count):
         for row in range(count):
-            canvas.cut("via3", (x0 + x1) / 2 - span / 2 + column * pitch, (y0 + y1) / 2 - span / 2 + row * pitch)
+            canvas.cut(mim["top_cut"], (x0 + x1) / 2 - span / 2 + column * pitch, (y0 + y1) / 2 - span / 2 + row * pitch)
+
+
+def _corner_tie(canvas, mim, x0, y0, x1, y1):
+    """Dummy top plate to its own bottom plate, on the plate's extension beside the capacitor."""
+    tie_x, tie_y = x1 - mim["tie_offset"], y0 - mim["tie_offset"]
+    size = canvas.kit.CUTS[mim["tie_cut"]]["size"]
+    canvas.cut(mim["tie_cut"], tie_x, tie_y)
+    half = mim["tie_width"] / 2
+    canvas.box(mim["top"], tie_x - half, tie_y - size / 2 - mim["tie_enclosure"], tie_x + half, y0)
+
+
+def _outward_tie(canvas, mim, box, outward):
+    """Dummy top plate to its own bottom plate, on tabs that point away from the array.
+
+    The tie cut lands outside the capacitor, and the top metal's wide spacing leaves no room for
+    the tab between two units.
+    """
+    x0, y0, x1, y1 = box
+    dx, dy = outward
+    size = canvas.kit.CUTS[mim["tie_cut"]]["size"]
+    centre_x, centre_y = (x0 + x1) / 2, (y0 + y1) / 2
+    edge = (x1 - x0) / 2
+    middle = edge + mim["tie_distance"] + size / 2
+    canvas.cut(mim["tie_cut"], centre_x + dx * middle, centre_y + dy * middle)
+
+    def tab(layer, width, reach):
+        near, far = edge, middle + reach
+        if dx:
+            xs = sorted((centre_x + dx * near, centre_x + dx * far))
+            canvas.box(layer, xs[0], centre_y - width / 2, xs[1], centre_y + width / 2)
+        else:
+            ys = sorted((centre_y + dy * near, centre_y + dy * far))
+            canvas.box(layer, centre_x - width / 2, ys[0], centre_x + width / 2, ys[1])
+
+    tab(mim["top"], mim["tie_width"], size / 2 + mim["tie_enclosure"])
+    tab(mim["bottom"], size + 2 * mim["tie_plate_enclosure"], size / 2 + mim["tie_plate_enclosure"])
+
+
+def _straps(canvas, mim, capm_box, rows, columns, pitch_x, height, unit, top):
+    """A strap along each row's top edge, into a spine beside the last active column that leaves at the top."""
+    strap = mim["strap_width"]
+    spine_x = capm_box(1, columns)[2] + (pitch_x - unit) / 2
+    for grid_row in range(1, rows + 1):
+        for grid_column in range(1, columns + 1):
+            x0, y0, x1, y1 = capm_box(grid_row, grid_column)
+            end = capm_box(grid_row, grid_column + 1)[0] if grid_column < columns else spine_x
+            canvas.box(mim["top"], x1, y1 - strap, end, y1)
+    half = mim["spine_width"] / 2
+    spine_bottom = capm_box(1, columns)[3] - strap
+    spine_top = height + mim["spine_overhang"]
+    canvas.box(mim["top"], spine_x - half, spine_bottom, spine_x + half, spine_top)
+    canvas.pin(mim["top"], top, spine_x - half, spine_top - mim["pin_length"], spine_x + half, spine_top)
+
+
+def _sheet(canvas, mim, capm_box, rows, columns, top):
+    """One top metal plate over every active unit's whole bottom plate.
+
+    Straps narrower than the gaps would leave notches below the top metal's space rule, and the
+    full cover gives each unit the same top-to-bottom-plate parasitic, edge units included. The
+    port sits on the plate inside the dummy ring.
+    """
+    left, bottom = capm_box(1, 1)[:2]
+    right, upper = capm_box(rows, columns)[2:]
+    left, bottom = left - mim["bottom_enclosure"], bottom - mim["plate_extension"]
+    right, upper = right + mim["bottom_enclosure"], upper + mim["bottom_enclosure"]
+    canvas.box(mim["top"], left, bottom, right, upper)
+    size = mim["pin_length"]
+    canvas.pin(mim["top"], top, right - size, upper - size, right, upper)
