@@ -4,6 +4,7 @@ Reads the capacitances that the deck printed as cap_CELL__PORT = value, and each
 groups and weights from the declaration that the generator wrote beside its GDS.
 """
 
+import argparse
 import json
 import math
 import os
@@ -61,13 +62,18 @@ def declared_weights(folder, cell):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise BenchError("usage: mim_ratio.py LOG DECLARATION_FOLDER")
-    log, folder = argv
+    parser = argparse.ArgumentParser(prog="mim_ratio.py")
+    parser.add_argument("log", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", ""), "run.log"))
+    parser.add_argument("folder", nargs="?", help="declarations written beside the arrays' GDS")
+    parser.add_argument("--declarations", help="the same folder, with the log left at its default")
+    options = parser.parse_args(argv)
+    if options.folder and options.declarations:
+        raise BenchError("give the declaration folder once")
+    folder = options.folder or options.declarations or "build/gds"
     try:
-        text = pathlib.Path(log).read_text(errors="replace")
+        text = pathlib.Path(options.log).read_text(errors="replace")
     except OSError as error:
-        raise BenchError(f"can't read {log}: {error}") from None
+        raise BenchError(f"can't read {options.log}: {error}") from None
     for cell, caps in sorted(read_caps(text).items()):
         errors, mean = ratio_errors(caps, declared_weights(folder, cell))
         for port, error in errors.items():
@@ -77,9 +83,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    arguments = sys.argv[1:] or [os.path.join(os.environ.get("SIGNOFF_DIR", ""), "run.log"), "build/gds"]
     try:
-        main(arguments)
+        main(sys.argv[1:])
     except BenchError as error:
         print(f"mim_ratio: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 import re
 
+import klayout.db as kdb
 import pytest
 
 from olicap import build, kits
@@ -66,3 +67,58 @@ def test_unknown_kit_fails():
 def test_build_refuses_unknown_cell(tmp_path):
     with pytest.raises(SystemExit):
         build.main(["--out", str(tmp_path), "mim_none"])
+
+
+# SG13G2
+
+def test_sg13g2_subcircuit_lists_each_unit_once():
+    drawn = mim_array.generate(kits.load("sg13g2"), "mim_msb", build.MSB_GROUPS, 8, 8)
+    assert ".subckt mim_msb TOP B32 B16 B8 B4 B2 B1 SPARE REF" in drawn.spice
+    units = re.findall(r"(?m)^XU\d+ TOP (\S+) cap_cmim w=2u l=2u$", drawn.spice)
+    assert {port: units.count(port) for port in set(units)} == dict(build.MSB_GROUPS)
+    assert len(re.findall(r"(?m)^XD\d+ REF REF cap_cmim w=2u l=2u$", drawn.spice)) == 36
+    assert not re.search(r"(?i)\bm\s*=", drawn.spice)
+
+
+def _shapes(drawn, layer):
+    number, datatype = drawn.canvas.kit.LAYERS[layer]
+    layout = drawn.canvas.layout
+    return kdb.Region(drawn.canvas.cell.shapes(layout.layer(number, datatype)))
+
+
+@pytest.mark.parametrize("unit, contacts", [(2.0, 1), (3.0, 4)])
+def test_sg13g2_unit_size_is_a_parameter(tmp_path, unit, contacts):
+    drawn = mim_array.generate(kits.load("sg13g2"), "mim_big", [("A", 2), ("B", 2)], 2, 2, unit=unit)
+    assert f"w={unit:g}u l={unit:g}u" in drawn.spice
+    assert _shapes(drawn, "Vmim").count() == 16 * contacts
+    drawn.write(tmp_path, tmp_path)
+    assert rings.check(tmp_path / "mim_big.gds") == []
+
+
+def test_sg13g2_top_plate_covers_every_active_bottom_plate():
+    drawn = mim_array.generate(kits.load("sg13g2"), "mim_lsb", build.LSB_GROUPS, 2, 4)
+    top, bottom = _shapes(drawn, "TopMetal1").merged(), _shapes(drawn, "Metal5").merged()
+    sheet = top.interacting(_shapes(drawn, "TopMetal1.pin"))
+    assert sheet.count() == 1
+    covered = bottom.interacting(sheet)
+    assert covered.count() == 8 and (covered - sheet).is_empty()
+
+
+@pytest.mark.parametrize("unit, fails", [(1.63, True), (1.64, False)])
+def test_sg13g2_smallest_unit(unit, fails):
+    kit = kits.load("sg13g2")
+    if fails:
+        with pytest.raises(ValueError, match="below the kit's 1.64 um"):
+            mim_array.generate(kit, "mim_small", [("A", 2), ("B", 2)], 2, 2, unit=unit)
+    else:
+        mim_array.generate(kit, "mim_small", [("A", 2), ("B", 2)], 2, 2, unit=unit)
+
+
+@pytest.mark.parametrize("unit, fails", [(1.97, True), (1.98, False)])
+def test_sg13g2_tracks_must_fit_under_a_row(unit, fails):
+    kit = kits.load("sg13g2")
+    if fails:
+        with pytest.raises(ValueError, match="8 tracks do not fit"):
+            mim_array.generate(kit, "mim_msb", build.MSB_GROUPS, 8, 8, unit=unit)
+    else:
+        mim_array.generate(kit, "mim_msb", build.MSB_GROUPS, 8, 8, unit=unit)

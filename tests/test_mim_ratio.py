@@ -1,9 +1,13 @@
+import os
 import pathlib
+import re
 import runpy
 import subprocess
 
 import pytest
 
+from olicap import kits
+from olicap.primitives import mim_array
 from tests.cases import decks
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,6 +21,11 @@ LSB = {"b4": 4, "b2": 2, "b1": 1, "split": 1}
 def mim(width, length):
     """cap_mim_m3_1 at tt: 2 fF/um2 over the drawn size grown by 0.15 um (sw_cap_mim_ca, sw_cap_mim_dw)."""
     return 2e-15 * (width + 0.15) * (length + 0.15)
+
+
+def cmim(width, length):
+    """cap_cmim at typ: 1.5 fF/um2 over the area and 0.04 fF/um over the perimeter (cmim_core's CJ and CJSW)."""
+    return 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
 
 
 def test_worst_takes_the_largest_magnitude_in_either_order():
@@ -90,5 +99,66 @@ def test_bench_against_hand_calculation(tmp_path, built, capsys):
     assert float(printed["error_mim_msb__b1"]) == pytest.approx(mim(2, 4) / mean_msb - 1, rel=1e-3)
     assert float(printed["error_mim_msb__b32"]) == pytest.approx(32 * unit / mean_msb - 32, rel=1e-3)
     assert float(printed["error_mim_lsb__split"]) == pytest.approx(mim(3, 3) / mean_lsb - 1, rel=1e-3)
+    assert float(printed["error_mim_lsb__b4"]) == pytest.approx(4 * unit / mean_lsb - 4, rel=1e-3)
+    assert float(printed["unit_ff_mim_msb"]) == pytest.approx(mean_msb * 1e15, rel=1e-3)
+
+
+def test_declarations_option_sets_the_folder(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("cap_mim_lsb__b4 = 4e-15\ncap_mim_lsb__b2 = 2e-15\n"
+                                      "cap_mim_lsb__b1 = 1e-15\ncap_mim_lsb__split = 1e-15\n")
+    folder = tmp_path / "gds"
+    mim_array.generate(kits.load("sg13g2"), "mim_lsb", [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)], 2, 4).write(folder, tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ratio["main"](["--declarations", str(folder)])
+    assert "ratio_error_units = 0.000000" in capsys.readouterr().out
+    with pytest.raises(BenchError, match="no groups and weights"):
+        ratio["main"](["--declarations", str(tmp_path / "none")])
+    with pytest.raises(BenchError, match="once"):
+        ratio["main"]([str(tmp_path / "run.log"), str(folder), "--declarations", str(folder)])
+
+
+def run_sg13g2(bench, netlists, folder):
+    """The bench deck after the given netlists, with the kit's typical capacitor models."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    deck = [f"* {bench} on SG13G2 test netlists", ".lib cornerCAP.lib cap_typ",
+            *(f".include {path}" for path in netlists), *body, ".end"]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "set num_threads=1\n")
+    environment = os.environ | {"PDK_ROOT": str(kit.parents[2]), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=600)
+    if done.returncode or re.search(r"(?mi)^\s*error\b|\berror:", done.stdout + done.stderr):
+        raise AssertionError(f"ngspice failed on {bench}:\n{done.stdout[-3000:]}\n{done.stderr[-2000:]}")
+    return done.stdout
+
+
+def test_sg13g2_bench_against_hand_calculation(tmp_path, capsys):
+    """The same deck and post script on SG13G2 arrays whose group capacitances follow from cap_cmim."""
+    text = run_sg13g2("mim_array.sp", [ROOT / "tests" / "cases" / "mim_known_sg13g2.spice"], tmp_path)
+    (tmp_path / "run.log").write_text(text)
+
+    caps = ratio["read_caps"](text)
+    unit = cmim(2, 2)
+    assert unit == pytest.approx(6.32e-15)
+    for port, weight in MSB.items():
+        expected = cmim(2, 4) if port == "b1" else weight * unit
+        assert caps["mim_msb"][port] == pytest.approx(expected, rel=1e-3)
+    for port, weight in LSB.items():
+        expected = cmim(3, 3) if port == "split" else weight * unit
+        assert caps["mim_lsb"][port] == pytest.approx(expected, rel=1e-3)
+
+    folder = tmp_path / "gds"
+    for name, groups, rows, columns in (("mim_msb", MSB, 8, 8), ("mim_lsb", LSB, 2, 4)):
+        drawn = mim_array.generate(kits.load("sg13g2"), name, [(port.upper(), weight) for port, weight in groups.items()],
+                                   rows, columns)
+        drawn.write(folder, tmp_path / "spice")
+    ratio["main"]([str(tmp_path / "run.log"), str(folder)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    mean_msb = (63 * unit + cmim(2, 4)) / 64
+    mean_lsb = (7 * unit + cmim(3, 3)) / 8
+    assert float(printed["error_mim_msb__b1"]) == pytest.approx(cmim(2, 4) / mean_msb - 1, rel=1e-3)
+    assert float(printed["error_mim_msb__b32"]) == pytest.approx(32 * unit / mean_msb - 32, rel=1e-3)
+    assert float(printed["error_mim_lsb__split"]) == pytest.approx(cmim(3, 3) / mean_lsb - 1, rel=1e-3)
     assert float(printed["error_mim_lsb__b4"]) == pytest.approx(4 * unit / mean_lsb - 4, rel=1e-3)
     assert float(printed["unit_ff_mim_msb"]) == pytest.approx(mean_msb * 1e15, rel=1e-3)

@@ -1,11 +1,15 @@
 import klayout.db as kdb
 import pytest
 
+from olicap import build, kits
 from olicap.checks import rings
+from olicap.primitives import guard_ring
 from tests.cases import ring_cases as cases
 
 RING_LAYERS = ["tap", "psdm", "li1", "met1", "licon", "mcon"]
 UNIT_LAYERS = ["capm", "met3", "met4", "via3", "via2"]
+SG13G2_RING_LAYERS = ["Activ", "pSD", "Metal1", "Cont"]
+SG13G2_UNIT_LAYERS = ["MIM", "Metal5", "TopMetal1", "Vmim", "TopVia1", "Via4"]
 
 
 @pytest.fixture
@@ -155,3 +159,109 @@ def test_other_top_cell_fails(msb):
     cases.rewrite_declaration(msb, lambda declaration: declaration.update(cell="mim_lsb"))
     with pytest.raises(rings.RingError, match="declared 'mim_lsb'"):
         rings.check(msb)
+
+
+# SG13G2
+
+@pytest.fixture(scope="module")
+def built_sg13g2(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sg13g2")
+    for cell in build.cells("sg13g2"):
+        cell.write(folder / "gds", folder / "spice")
+    return folder
+
+
+@pytest.fixture
+def sg13g2_msb(built_sg13g2, tmp_path):
+    return cases.copy_cell(built_sg13g2 / "gds" / "mim_msb.gds", tmp_path)
+
+
+@pytest.fixture
+def sg13g2_ring(built_sg13g2, tmp_path):
+    return cases.copy_cell(built_sg13g2 / "gds" / "guard_ring.gds", tmp_path)
+
+
+@pytest.mark.parametrize("name", ["mim_msb", "mim_lsb", "guard_ring"])
+def test_sg13g2_clean_cells_pass(built_sg13g2, name):
+    assert rings.check(built_sg13g2 / "gds" / f"{name}.gds") == []
+
+
+def test_sg13g2_ring_with_a_gap_fails(sg13g2_ring):
+    cases.erase(sg13g2_ring, (5.0, -0.5, 5.5, 0.6), SG13G2_RING_LAYERS)
+    assert any("no closed ptap ring" in problem for problem in rings.check(sg13g2_ring))
+
+
+def test_sg13g2_metal_gap_alone_fails(sg13g2_ring):
+    cases.erase(sg13g2_ring, (-0.1, 5.0, 0.5, 5.3), ["Metal1"])
+    assert rings.check(sg13g2_ring) == ["Metal1 over the tap ring is not closed"]
+
+
+@pytest.mark.parametrize("layer, box, fails", [
+    ("Activ", (12.0, 1.0, 13.0, 2.0), True),
+    ("GatPoly", (-3.0, 4.0, -2.5, 6.0), True),
+    ("Activ", (3.0, 3.0, 5.0, 5.0), False),
+    ("GatPoly", (4.0, 2.0, 4.5, 6.0), False),
+])
+def test_sg13g2_devices_against_the_ring(sg13g2_ring, layer, box, fails):
+    cases.add_box(sg13g2_ring, layer, box)
+    problems = rings.check(sg13g2_ring)
+    assert bool(problems) == fails
+    if fails:
+        assert all("outside the guard ring" in problem for problem in problems)
+
+
+def test_sg13g2_ntap_ring_is_n_plus_active_in_the_well(tmp_path):
+    guard_ring.generate(kits.load("sg13g2"), "ring_n", kind="ntap").write(tmp_path, tmp_path)
+    gds = tmp_path / "ring_n.gds"
+    assert rings.check(gds) == []
+    cases.add_box(gds, "pSD", (5.0, -0.5, 5.5, 1.2))
+    assert any("no closed ntap ring" in problem for problem in rings.check(gds))
+
+
+def _sg13g2_window(gds, row, column, size=10):
+    # a dummy's tie reaches about 2.1 um beyond its capacitor towards the outside, and its bottom
+    # plate 1.15 um below it
+    box = cases.unit_box(gds, row, column)
+    reach = {side: 0.7 for side in ("left", "bottom", "right", "top")}
+    reach["bottom"] = 1.3
+    if row == 0:
+        reach["bottom"] = 2.2
+    elif row == size - 1:
+        reach["top"] = 2.2
+    elif column == 0:
+        reach["left"] = 2.2
+    else:
+        reach["right"] = 2.2
+    return box.left - reach["left"], box.bottom - reach["bottom"], box.right + reach["right"], box.top + reach["top"]
+
+
+def _drop_sg13g2_unit(gds, row, column):
+    cases.drop_inside(gds, _sg13g2_window(gds, row, column), SG13G2_UNIT_LAYERS)
+
+
+def test_sg13g2_dummy_missing_at_corner_fails(sg13g2_msb):
+    _drop_sg13g2_unit(sg13g2_msb, 0, 0)
+    assert rings.check(sg13g2_msb) == ["no dummy unit at row 0 column 0"]
+
+
+def test_sg13g2_dummy_missing_mid_edge_fails(sg13g2_msb):
+    _drop_sg13g2_unit(sg13g2_msb, 9, 5)
+    assert rings.check(sg13g2_msb) == ["no dummy unit at row 9 column 5"]
+
+
+def test_sg13g2_whole_side_missing_fails(sg13g2_msb):
+    for column in range(10):
+        _drop_sg13g2_unit(sg13g2_msb, 9, column)
+    assert "units stand in 9 rows, 10 declared" in rings.check(sg13g2_msb)
+
+
+@pytest.mark.parametrize("cut, row, column", [("TopVia1", 0, 4), ("Vmim", 5, 0)])
+def test_sg13g2_dummy_with_an_open_plate_fails(sg13g2_msb, cut, row, column):
+    cases.drop_inside(sg13g2_msb, _sg13g2_window(sg13g2_msb, row, column), [cut])
+    assert rings.check(sg13g2_msb) == [f"the unit at row {row} column {column} is not a dummy: its plates are on different nets"]
+
+
+def test_sg13g2_dummy_on_another_net_fails(sg13g2_msb):
+    cases.rewrite_declaration(sg13g2_msb, lambda declaration: declaration["dummy_ring"].update(reference="VSS"))
+    problems = rings.check(sg13g2_msb)
+    assert len(problems) == 36 and all("not VSS" in problem for problem in problems)
