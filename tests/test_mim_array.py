@@ -95,20 +95,21 @@ def test_sg13g2_unit_size_is_a_parameter(tmp_path, unit, contacts):
     assert rings.check(tmp_path / "mim_big.gds") == []
 
 
-def test_sg13g2_top_plate_covers_every_active_bottom_plate():
+def test_sg13g2_top_plates_join_above_and_leave_the_ring():
     drawn = mim_array.generate(kits.load("sg13g2"), "mim_lsb", build.LSB_GROUPS, 2, 4)
-    top, bottom = _shapes(drawn, "TopMetal1").merged(), _shapes(drawn, "Metal5").merged()
-    sheet = top.interacting(_shapes(drawn, "TopMetal1.pin"))
-    assert sheet.count() == 1
-    covered = bottom.interacting(sheet)
-    assert covered.count() == 8 and (covered - sheet).is_empty()
+    capacitors = _shapes(drawn, "MIM").merged()
+    contacted = capacitors.interacting(_shapes(drawn, "TopVia2"))
+    assert contacted.count() == 8 and contacted.bbox() == capacitors.bbox().enlarged(-3660, -4050)
+    assert _shapes(drawn, "TopMetal2").merged().count() == 1
+    pin = _shapes(drawn, "TopMetal1.pin").bbox()
+    assert pin.bottom > capacitors.bbox().top and pin.left > capacitors.bbox().right
 
 
-@pytest.mark.parametrize("unit, fails", [(1.63, True), (1.64, False)])
+@pytest.mark.parametrize("unit, fails", [(1.89, True), (1.90, False)])
 def test_sg13g2_smallest_unit(unit, fails):
     kit = kits.load("sg13g2")
     if fails:
-        with pytest.raises(ValueError, match="below the kit's 1.64 um"):
+        with pytest.raises(ValueError, match="below the kit's 1.9 um"):
             mim_array.generate(kit, "mim_small", [("A", 2), ("B", 2)], 2, 2, unit=unit)
     else:
         mim_array.generate(kit, "mim_small", [("A", 2), ("B", 2)], 2, 2, unit=unit)

@@ -115,7 +115,8 @@ MOS = {
     "finger_width": (0.3, 10.0),
 }
 
-# MIM arrays drawn by olicap.primitives.mim_array: cap_cmim between Metal5 and TopMetal1
+# MIM arrays drawn by olicap.primitives.mim_array: cap_cmim between Metal5 and TopMetal1, the
+# top plates joined on TopMetal2
 MIM = {
     "device": DEVICES["mim"],
     "size": "w={width:g}u l={length:g}u",
@@ -129,12 +130,14 @@ MIM = {
     "track_cut": "Via3",
     "track": "Metal3",
     "collector": "Metal4",
-    "min_unit": max(RULES["MIM.width"], RULES["TopMetal1.width"]),
+    "upper": "TopMetal2",
+    "upper_cut": "TopVia2",
+    "min_unit": max(RULES["MIM.width"], RULES["TopMetal1.width"], 0.90 + 2 * 0.50),
     "bottom_enclosure": RULES["MIM.Metal5_enclosure"],
     # Magic's MIM.i keeps Via4 0.81 um from the MIM
     "plate_extension": 1.15,
-    "column_gap": 1.10,
-    "row_gap": 1.10,
+    "column_gap": 0.46,
+    "row_gap": 0.30,
     # Vmim at the spacing that the kit's cmim PCell draws
     "top_cut_margin": RULES["MIM.Vmim_enclosure"],
     "top_cut_pitch": 1.26,
@@ -142,7 +145,7 @@ MIM = {
     "stub_width": 0.30,
     "stub_track_enclosure": RULES["Metaln.Vian_end_enclosure"],
     "stub_plate_enclosure": RULES["Metaln.Vian_end_enclosure"],
-    "track_start": 1.15,
+    "track_start": 0.35,
     "track_width": 0.24,
     "track_pitch": 0.46,
     "track_enclosure": RULES["Metaln.Vian_end_enclosure"],
@@ -154,8 +157,13 @@ MIM = {
     "tie_width": RULES["TopMetal1.width"],
     "tie_enclosure": RULES["TopMetal1.TopVia1_enclosure"],
     "tie_plate_enclosure": RULES["Metal5.TopVia1_enclosure"],
-    "join": "sheet",
-    "pin_length": RULES["TopMetal1.width"],
+    "join": "upper",
+    # TopVia2 and TopMetal2 (TV2.a, TV2.c, TV2.d, TM2.a)
+    "upper_cut_size": 0.90,
+    "upper_width": 2.00,
+    "spine_offset": 0.70,
+    "pad_clearance": 1.00,
+    "pin_length": 2.00,
 }
 
 # devices that a guard ring must surround, for olicap.checks.rings; the ring's own Activ is left out

@@ -132,7 +132,7 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     if mim["join"] == "straps":
         _straps(canvas, mim, capm_box, rows, columns, pitch_x, full_rows * pitch_y, unit, top)
     else:
-        _sheet(canvas, mim, capm_box, rows, columns, top)
+        _upper_straps(canvas, mim, capm_box, rows, columns, full_columns * pitch_x, full_rows * pitch_y, top)
 
     size = mim["size"].format(width=unit, length=unit)
     lines = [f"* {name}: written by olicap.primitives.mim_array", f".subckt {name} {top} {' '.join(ports)}"]
@@ -217,17 +217,30 @@ def _straps(canvas, mim, capm_box, rows, columns, pitch_x, height, unit, top):
     canvas.pin(mim["top"], top, spine_x - half, spine_top - mim["pin_length"], spine_x + half, spine_top)
 
 
-def _sheet(canvas, mim, capm_box, rows, columns, top):
-    """One top metal plate over every active unit's whole bottom plate.
+def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
+    """Each active top plate is contacted to a strap on the metal above, one strap per row across the
+    whole ring, into a spine to the right of the ring that comes down to the top metal for the port.
 
-    Straps narrower than the gaps would leave notches below the top metal's space rule, and the
-    full cover gives each unit the same top-to-bottom-plate parasitic, edge units included. The
-    port sits on the plate inside the dummy ring.
+    The top metal's 1.64 um space leaves no room to join the plates on it without covering the gaps
+    beside some units and not others, which skews the groups by their count of edge units.
     """
-    left, bottom = capm_box(1, 1)[:2]
-    right, upper = capm_box(rows, columns)[2:]
-    left, bottom = left - mim["bottom_enclosure"], bottom - mim["plate_extension"]
-    right, upper = right + mim["bottom_enclosure"], upper + mim["bottom_enclosure"]
-    canvas.box(mim["top"], left, bottom, right, upper)
-    size = mim["pin_length"]
-    canvas.pin(mim["top"], top, right - size, upper - size, right, upper)
+    strap = mim["upper_width"]
+    size = mim["upper_cut_size"]
+    spine_left = width + mim["spine_offset"]
+    for grid_row in range(1, rows + 1):
+        for grid_column in range(1, columns + 1):
+            x0, y0, x1, y1 = capm_box(grid_row, grid_column)
+            _square(canvas, mim["upper_cut"], (x0 + x1) / 2, (y0 + y1) / 2, size)
+        centre = (y0 + y1) / 2
+        canvas.box(mim["upper"], 0, centre - strap / 2, spine_left + strap, centre + strap / 2)
+
+    pad = mim["pin_length"]
+    pad_bottom = height + mim["pad_clearance"]
+    spine_bottom = (capm_box(1, 1)[1] + capm_box(1, 1)[3]) / 2 - strap / 2
+    canvas.box(mim["upper"], spine_left, spine_bottom, spine_left + strap, pad_bottom + pad)
+    _square(canvas, mim["upper_cut"], spine_left + strap / 2, pad_bottom + pad / 2, size)
+    canvas.pin(mim["top"], top, spine_left + strap / 2 - pad / 2, pad_bottom, spine_left + strap / 2 + pad / 2, pad_bottom + pad)
+
+
+def _square(canvas, layer, x, y, size):
+    canvas.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
