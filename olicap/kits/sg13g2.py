@@ -132,7 +132,8 @@ MIM = {
     "collector": "Metal4",
     "upper": "TopMetal2",
     "upper_cut": "TopVia2",
-    "min_unit": max(RULES["MIM.width"], RULES["TopMetal1.width"], 0.90 + 2 * 0.50),
+    # TopVia2 of 0.90 um needs 0.50 um of TopMetal1 around it (TV2.a, TV2.c)
+    "min_unit": max(RULES["MIM.width"], RULES["TopMetal1.width"], 1.90),
     "bottom_enclosure": RULES["MIM.Metal5_enclosure"],
     # Magic's MIM.i keeps Via4 0.81 um from the MIM
     "plate_extension": 1.15,
@@ -158,12 +159,13 @@ MIM = {
     "tie_enclosure": RULES["TopMetal1.TopVia1_enclosure"],
     "tie_plate_enclosure": RULES["Metal5.TopVia1_enclosure"],
     "join": "upper",
-    # TopVia2 and TopMetal2 (TV2.a, TV2.c, TV2.d, TM2.a)
+    # TopVia2 and TopMetal2 (TV2.a, TV2.d, TM2.a)
     "upper_cut_size": 0.90,
     "upper_width": 2.00,
     "spine_offset": 0.70,
     "pad_clearance": 1.00,
-    "pin_length": 2.00,
+    "pad_size": 2.00,
+    "pin_length": 0.60,
 }
 
 # devices that a guard ring must surround, for olicap.checks.rings; the ring's own Activ is left out

@@ -177,8 +177,8 @@ def _corner_tie(canvas, mim, x0, y0, x1, y1):
 def _outward_tie(canvas, mim, box, outward):
     """Dummy top plate to its own bottom plate, on tabs that point away from the array.
 
-    The tie cut lands outside the capacitor, and the top metal's wide spacing leaves no room for
-    the tab between two units.
+    The tie cut must land off the capacitor, and the top metal's wide space leaves no room for a
+    tab between two units.
     """
     x0, y0, x1, y1 = box
     dx, dy = outward
@@ -218,11 +218,12 @@ def _straps(canvas, mim, capm_box, rows, columns, pitch_x, height, unit, top):
 
 
 def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
-    """Each active top plate is contacted to a strap on the metal above, one strap per row across the
-    whole ring, into a spine to the right of the ring that comes down to the top metal for the port.
+    """Active top plates contacted up to one strap per row that crosses the whole ring, into a spine
+    right of the ring that comes back down to the top metal for the port.
 
-    The top metal's 1.64 um space leaves no room to join the plates on it without covering the gaps
-    beside some units and not others, which skews the groups by their count of edge units.
+    We join them above because the top metal's 1.64 um space leaves no way to join them on it
+    without covering the gaps beside some units and not others, and that skews each group by its
+    count of edge units.
     """
     strap = mim["upper_width"]
     size = mim["upper_cut_size"]
@@ -234,7 +235,7 @@ def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
         centre = (y0 + y1) / 2
         canvas.box(mim["upper"], 0, centre - strap / 2, spine_left + strap, centre + strap / 2)
 
-    pad = mim["pin_length"]
+    pad = mim["pad_size"]
     pad_bottom = height + mim["pad_clearance"]
     spine_bottom = (capm_box(1, 1)[1] + capm_box(1, 1)[3]) / 2 - strap / 2
     canvas.box(mim["upper"], spine_left, spine_bottom, spine_left + strap, pad_bottom + pad)
