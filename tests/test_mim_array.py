@@ -105,11 +105,12 @@ def test_sg13g2_top_plates_join_above_and_leave_the_ring():
     assert pin.bottom > capacitors.bbox().top and pin.left > capacitors.bbox().right
 
 
-@pytest.mark.parametrize("unit, fails", [(1.89, True), (1.90, False)])
-def test_sg13g2_smallest_unit(unit, fails):
+@pytest.mark.parametrize("unit, message", [(1.89, "below the kit's 1.9 um"), (1.94, "no room between the TopMetal2 straps"),
+                                           (1.95, None)])
+def test_sg13g2_smallest_unit(unit, message):
     kit = kits.load("sg13g2")
-    if fails:
-        with pytest.raises(ValueError, match="below the kit's 1.9 um"):
+    if message:
+        with pytest.raises(ValueError, match=message):
             mim_array.generate(kit, "mim_small", [("A", 2), ("B", 2)], 2, 2, unit=unit)
     else:
         mim_array.generate(kit, "mim_small", [("A", 2), ("B", 2)], 2, 2, unit=unit)

@@ -137,6 +137,7 @@ MIM = {
     "bottom_enclosure": RULES["MIM.Metal5_enclosure"],
     # Magic's MIM.i keeps Via4 0.81 um from the MIM
     "plate_extension": 1.15,
+    # top plates 1.66 um apart (TM1.b)
     "column_gap": 0.46,
     "row_gap": 0.30,
     # Vmim at the spacing that the kit's cmim PCell draws
@@ -154,14 +155,16 @@ MIM = {
     "collector_width": 0.26,
     "port_drop": 1.20,
     "tie": "outward",
+    # Magic's rules ask 1.17 um from a MIM contact to a TopVia1
     "tie_distance": 1.22,
     "tie_width": RULES["TopMetal1.width"],
     "tie_enclosure": RULES["TopMetal1.TopVia1_enclosure"],
     "tie_plate_enclosure": RULES["Metal5.TopVia1_enclosure"],
     "join": "upper",
-    # TopVia2 and TopMetal2 (TV2.a, TV2.d, TM2.a)
+    # TopVia2 and TopMetal2 (TV2.a, TV2.d, TM2.a, TM2.b)
     "upper_cut_size": 0.90,
     "upper_width": 2.00,
+    "upper_space": 2.00,
     "spine_offset": 0.70,
     "pad_clearance": 1.00,
     "pad_size": 2.00,

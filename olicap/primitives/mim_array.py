@@ -66,6 +66,8 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     tracks = len(groups) + 1
     if mim["track_start"] + tracks * mim["track_pitch"] > pitch_y:
         raise ValueError(f"{tracks} tracks do not fit under a row of {pitch_y} um")
+    if mim["join"] == "upper" and pitch_y - mim["upper_width"] < mim["upper_space"] - 1e-9:
+        raise ValueError(f"rows {pitch_y:.3f} um apart leave no room between the {mim['upper']} straps")
     full_rows, full_columns = rows + 2, columns + 2
 
     def capm_box(grid_row, grid_column):
