@@ -122,3 +122,62 @@ MOS = {
     "island_gap": 0.30,
     "head_rise": 0.32,
 }
+
+# MIM arrays drawn by olicap.primitives.mim_array: cap_cmim between Metal5 and TopMetal1, the
+# top plates joined on TopMetal2
+MIM = {
+    "device": DEVICES["mim"],
+    "size": "w={width:g}u l={length:g}u",
+    "capacitor": "MIM",
+    "bottom": "Metal5",
+    "top": "TopMetal1",
+    "top_cut": "Vmim",
+    "tie_cut": "TopVia1",
+    "plate_cut": "Via4",
+    "stub": "Metal4",
+    "track_cut": "Via3",
+    "track": "Metal3",
+    "collector": "Metal4",
+    "upper": "TopMetal2",
+    "upper_cut": "TopVia2",
+    # TopVia2 of 0.90 um needs 0.50 um of TopMetal1 around it (TV2.a, TV2.c)
+    "min_unit": max(RULES["MIM.width"], RULES["TopMetal1.width"], 1.90),
+    "bottom_enclosure": RULES["MIM.Metal5_enclosure"],
+    # Magic's MIM.i keeps Via4 0.81 um from the MIM
+    "plate_extension": 1.15,
+    # top plates 1.66 um apart (TM1.b)
+    "column_gap": 0.46,
+    "row_gap": 0.30,
+    # Vmim at the spacing that the kit's cmim PCell draws
+    "top_cut_margin": RULES["MIM.Vmim_enclosure"],
+    "top_cut_pitch": 1.26,
+    "stub_offset": 0.20,
+    "stub_width": 0.30,
+    "stub_track_enclosure": RULES["Metaln.Vian_end_enclosure"],
+    "stub_plate_enclosure": RULES["Metaln.Vian_end_enclosure"],
+    "track_start": 0.35,
+    "track_width": 0.24,
+    "track_pitch": 0.46,
+    "track_enclosure": RULES["Metaln.Vian_end_enclosure"],
+    "collector_pitch": 0.50,
+    "collector_width": 0.26,
+    "port_drop": 1.20,
+    "tie": "outward",
+    # Magic's rules ask 1.17 um from a MIM contact to a TopVia1
+    "tie_distance": 1.22,
+    "tie_width": RULES["TopMetal1.width"],
+    "tie_enclosure": RULES["TopMetal1.TopVia1_enclosure"],
+    "tie_plate_enclosure": RULES["Metal5.TopVia1_enclosure"],
+    "join": "upper",
+    # TopVia2 and TopMetal2 (TV2.a, TV2.d, TM2.a, TM2.b)
+    "upper_cut_size": 0.90,
+    "upper_width": 2.00,
+    "upper_space": 2.00,
+    "spine_offset": 0.70,
+    "pad_clearance": 1.00,
+    "pad_size": 2.00,
+    "pin_length": 0.60,
+}
+
+# devices that a guard ring must surround, for olicap.checks.rings; the ring's own Activ is left out
+GUARDED = ["Activ", "GatPoly", "MIM"]
