@@ -1,0 +1,159 @@
+"""Latch-up tie reach and spacing beside wide lines on an SG13G2 GDS, measured as the kit's DRC deck does."""
+
+import argparse
+import pathlib
+import sys
+
+import klayout.db as kdb
+
+from olicap.kits import sg13g2
+
+# layers of the kit's deck that our layer table leaves out
+DECK_LAYERS = {
+    "nSD.block": (7, 21),
+    "PWell.block": (46, 21),
+    "DigiSub": (60, 0),
+    "IND": (27, 0),
+}
+
+TIE_REACH = 20.0
+TIE_STEP = 0.5
+
+# rule, layer, least space, line width and parallel run (both exceeded strictly)
+WIDE_LINE_RULES = [
+    ("M1.e", "Metal1", 0.22, 0.30, 1.0),
+    ("M1.f", "Metal1", 0.60, 10.0, 10.0),
+]
+for _number in range(2, 6):
+    WIDE_LINE_RULES += [
+        (f"M{_number}.e", f"Metal{_number}", 0.24, 0.39, 1.0),
+        (f"M{_number}.f", f"Metal{_number}", 0.60, 10.0, 10.0),
+    ]
+WIDE_LINE_RULES.append(("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0))
+
+# wide-line selection on these layers leaves out the inductor marker
+EXCLUDED_FROM_WIDE = {"TopMetal2": "IND"}
+
+
+class RuleError(Exception):
+    pass
+
+
+def _region(layout, cell, name):
+    number, datatype = sg13g2.LAYERS.get(name) or DECK_LAYERS[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _place(box):
+    return f"({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f})"
+
+
+def _um(value):
+    return f"{value:g} um"
+
+
+def tie_reach(layout, cell):
+    """LU.b: N+ active in the p-well with no substrate tie within reach."""
+    dbu = layout.dbu
+    nwell = _region(layout, cell, "NWell")
+    digisub = _region(layout, cell, "DigiSub")
+    pwell = (kdb.Region(cell.bbox()) - _region(layout, cell, "PWell.block") - nwell
+             - (digisub - digisub.sized(-1)))
+    active = _region(layout, cell, "Activ")
+    psd = _region(layout, cell, "pSD")
+    nplus = (active - (psd | _region(layout, cell, "nSD.block"))) & pwell
+    ties = active & psd & pwell
+
+    # Grow the ties in steps with octagonal corners, as the deck does. The octagon's faces
+    # lie at the reach, but its vertices (22.5 degrees off the axes) reach 8 % further.
+    reach = ties
+    step = round(TIE_STEP / dbu)
+    grown = 0.0
+    while grown < TIE_REACH:
+        reach = reach.sized(step, step, 1)
+        grown += TIE_STEP
+
+    description = f"N+ active with no substrate tie within {_um(TIE_REACH)}"
+    return [("LU.b", description, polygon.bbox()) for polygon in nplus.merged().not_interacting(reach).each()]
+
+
+def wide_line_space(layout, cell, rule, layer, space, width, run):
+    """Edge pairs closer than space between any shape and a line wider than width, over a run above run."""
+    dbu = layout.dbu
+    metal = _region(layout, cell, layer)
+    candidates = metal
+    if layer in EXCLUDED_FROM_WIDE:
+        candidates = metal - _region(layout, cell, EXCLUDED_FROM_WIDE[layer])
+
+    # A line exactly width wide shrinks to nothing, so only wider lines survive.
+    half = round(width / 2 / dbu)
+    wide = candidates.sized(-half).sized(half)
+    if wide.is_empty():
+        return []
+
+    # Measure Euclidean space, as the deck does, and filter on the projected run (inclusive,
+    # so one database unit is added). With the projection metric the shielded check misses a
+    # narrow end folded back beside the wide part of its own polygon.
+    pairs = metal.separation_check(wide, round(space / dbu), False, kdb.Region.Euclidian, None,
+                                   round(run / dbu) + 1, None)
+    description = f"{layer} space under {_um(space)} beside a line wider than {_um(width)} over a run above {_um(run)}"
+    boxes = sorted({pair.bbox() for pair in pairs.each()}, key=lambda box: (box.left, box.bottom, box.right, box.top))
+    return [(rule, description, box) for box in boxes]
+
+
+def check(gds, cell_name=None):
+    """Cell name and violations (rule, description, box in um) of one GDS."""
+    gds = pathlib.Path(gds)
+    if not gds.is_file():
+        raise RuleError(f"{gds}: no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise RuleError(f"{gds}: can't be read as a layout ({str(error).splitlines()[0]})") from None
+
+    if cell_name is None:
+        tops = layout.top_cells()
+        if not tops:
+            raise RuleError(f"{gds}: the layout has no cells")
+        if len(tops) > 1:
+            raise RuleError(f"{gds}: several top cells ({', '.join(sorted(cell.name for cell in tops))}), name one")
+        cell = tops[0]
+    else:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise RuleError(f"{gds}: no cell named {cell_name}")
+    if cell.bbox().empty():
+        raise RuleError(f"{gds}: cell {cell.name} is empty")
+
+    violations = tie_reach(layout, cell)
+    for rule in WIDE_LINE_RULES:
+        violations += wide_line_space(layout, cell, *rule)
+    return cell.name, [(rule, description, box.to_dtype(layout.dbu)) for rule, description, box in violations]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m olicap.checks.sg13g2_rules", description=__doc__.splitlines()[0])
+    parser.add_argument("gds", help="layout to check")
+    parser.add_argument("cell", nargs="?", help="cell to check (default: the only top cell)")
+    options = parser.parse_args(argv)
+    try:
+        name, violations = check(options.gds, options.cell)
+    except RuleError as error:
+        print(f"sg13g2_rules: {error}", file=sys.stderr)
+        return 2
+
+    for rule, description, box in violations:
+        print(f"{rule}: {description} at {_place(box)}")
+    if violations:
+        print(f"sg13g2_rules {name}: {len(violations)} violations")
+        return 1
+    print(f"sg13g2_rules {name}: clean")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
