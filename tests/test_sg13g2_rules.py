@@ -62,6 +62,14 @@ def test_nwell_tap_needs_no_substrate_tie(tmp_path):
     assert _rules(tmp_path, cases.nplus_in_nwell()) == []
 
 
+def test_nsd_block_makes_no_nplus(tmp_path):
+    assert _rules(tmp_path, cases.nplus(0.0, 0.0) + [("nSD.block", (-1.0, -1.0, 2.0, 2.0))]) == []
+
+
+def test_tie_under_pwell_block_does_not_count(tmp_path):
+    assert _rules(tmp_path, cases.tie_beside(5.0) + [("PWell.block", (-1.0, -1.0, 2.0, 2.0))]) == ["LU.b"]
+
+
 def test_nplus_without_any_tie_fails(tmp_path):
     assert _rules(tmp_path, cases.nplus(0.0, 0.0)) == ["LU.b"]
 
@@ -118,7 +126,8 @@ def test_gallery_keeps_cases_apart(tmp_path):
 # command line
 
 def test_main_prints_violations_and_fails(tmp_path, capsys):
-    gds = cases.write(tmp_path / "case.gds", cases.tie_beside(20.1) + cases.line_pair("Metal2", 0.5, 0.2, 2.0, 0.235), "pair")
+    shapes = cases.tie_beside(20.1) + cases.line_pair("Metal2", 0.5, 0.2, 2.0, 0.235)
+    gds = cases.write(tmp_path / "case.gds", shapes, "pair")
     assert sg13g2_rules.main([str(gds)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == "sg13g2_rules pair: 2 violations"
@@ -148,6 +157,12 @@ def test_missing_gds_fails(tmp_path, capsys):
 def test_garbled_gds_fails(tmp_path, capsys):
     gds = tmp_path / "garbled.gds"
     gds.write_bytes(random.Random(7).randbytes(4096))
+    _fails(capsys, [gds], "can't be read")
+
+
+def test_truncated_gds_fails(tmp_path, capsys):
+    gds = cases.write(tmp_path / "case.gds", cases.tie_beside(1.0))
+    gds.write_bytes(gds.read_bytes()[:100])
     _fails(capsys, [gds], "can't be read")
 
 

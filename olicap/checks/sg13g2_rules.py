@@ -60,8 +60,8 @@ def tie_reach(layout, cell):
     dbu = layout.dbu
     nwell = _region(layout, cell, "NWell")
     digisub = _region(layout, cell, "DigiSub")
-    pwell = (kdb.Region(cell.bbox()) - _region(layout, cell, "PWell.block") - nwell
-             - (digisub - digisub.sized(-1)))
+    digisub_border = digisub - digisub.sized(-max(1, round(0.001 / dbu)))
+    pwell = kdb.Region(cell.bbox()) - _region(layout, cell, "PWell.block") - nwell - digisub_border
     active = _region(layout, cell, "Activ")
     psd = _region(layout, cell, "pSD")
     nplus = (active - (psd | _region(layout, cell, "nSD.block"))) & pwell
@@ -107,8 +107,10 @@ def wide_line_space(layout, cell, rule, layer, space, width, run):
 def check(gds, cell_name=None):
     """Cell name and violations (rule, description, box in um) of one GDS."""
     gds = pathlib.Path(gds)
-    if not gds.is_file():
+    if not gds.exists():
         raise RuleError(f"{gds}: no such file")
+    if not gds.is_file():
+        raise RuleError(f"{gds}: not a file")
     layout = kdb.Layout()
     try:
         layout.read(str(gds))

@@ -5,9 +5,12 @@ import math
 import pathlib
 
 import klayout.db as kdb
+import klayout.rdb as rdb
 
+from olicap.checks import sg13g2_rules
 from olicap.kits import sg13g2
 
+LAYERS = sg13g2.LAYERS | sg13g2_rules.DECK_LAYERS
 DBU = 0.001
 GRID = 0.005
 GALLERY_PITCH = 200.0
@@ -23,7 +26,7 @@ def _box(x1, y1, x2, y2):
 
 def _insert(layout, cell, shapes, dx=0.0, dy=0.0):
     for layer, (x1, y1, x2, y2) in shapes:
-        index = layout.layer(*sg13g2.LAYERS[layer])
+        index = layout.layer(*LAYERS[layer])
         cell.shapes(index).insert(_box(x1 + dx, y1 + dy, x2 + dx, y2 + dy))
 
 
@@ -153,8 +156,12 @@ def gallery_cases():
     return limit_cases() + other_cases()
 
 
+def _columns(count):
+    return math.ceil(math.sqrt(count))
+
+
 def _slots(count):
-    columns = math.ceil(math.sqrt(count))
+    columns = _columns(count)
     return [((index % columns) * GALLERY_PITCH, (index // columns) * GALLERY_PITCH) for index in range(count)]
 
 
@@ -172,16 +179,15 @@ def write_gallery(path):
 
 def _case_at(x, y):
     names = [name for name, _, _ in gallery_cases()]
-    for name, (left, bottom) in zip(names, _slots(len(names))):
-        if left - GALLERY_PITCH / 2 <= x < left + GALLERY_PITCH / 2 and bottom - GALLERY_PITCH / 2 <= y < bottom + GALLERY_PITCH / 2:
-            return name
-    raise ValueError(f"no case at ({x}, {y})")
+    column, row = round(x / GALLERY_PITCH), round(y / GALLERY_PITCH)
+    index = row * _columns(len(names)) + column
+    if not (0 <= column < _columns(len(names)) and 0 <= index < len(names)):
+        raise ValueError(f"no case at ({x}, {y})")
+    return names[index]
 
 
 def deck_findings(report, rules):
     """Rules the kit's deck reported in each case of the gallery, read from its marker database."""
-    import klayout.rdb as rdb
-
     database = rdb.ReportDatabase("")
     database.load(str(report))
     found = {}
@@ -201,8 +207,6 @@ def deck_findings(report, rules):
 
 
 def script_findings(gallery):
-    from olicap.checks import sg13g2_rules
-
     _, violations = sg13g2_rules.check(gallery)
     found = {}
     for rule, _, box in violations:
@@ -211,8 +215,6 @@ def script_findings(gallery):
 
 
 def tally(gallery, report):
-    from olicap.checks import sg13g2_rules
-
     rules = {rule for rule, *_ in sg13g2_rules.WIDE_LINE_RULES} | {"LU.b"}
     ours, deck = script_findings(gallery), deck_findings(report, rules)
     rows = []
