@@ -62,6 +62,13 @@ def test_nwell_tap_needs_no_substrate_tie(tmp_path):
     assert _rules(tmp_path, cases.nplus_in_nwell()) == []
 
 
+@pytest.mark.parametrize("gap, expected", [(19.9, []), (20.1, ["LU.b"])])
+def test_tie_in_a_child_cell_counts(tmp_path, gap, expected):
+    gds = cases.write_nested(tmp_path / "case.gds", cases.nplus(6.0 + gap, 3.0), cases.tie(0.0, 0.0), (5.0, 3.0))
+    _, violations = sg13g2_rules.check(gds)
+    assert [rule for rule, _, _ in violations] == expected
+
+
 def test_nsd_block_makes_no_nplus(tmp_path):
     assert _rules(tmp_path, cases.nplus(0.0, 0.0) + [("nSD.block", (-1.0, -1.0, 2.0, 2.0))]) == []
 

@@ -39,12 +39,22 @@ class RuleError(Exception):
     pass
 
 
-def _region(layout, cell, name):
-    number, datatype = sg13g2.LAYERS.get(name) or DECK_LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+class Layers:
+    """Flattened, merged regions of one cell, read once for each layer."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell, self.dbu = layout, cell, layout.dbu
+        self._regions = {}
+
+    def __getitem__(self, name):
+        if name not in self._regions:
+            number, datatype = sg13g2.LAYERS.get(name) or DECK_LAYERS[name]
+            index = self.layout.find_layer(number, datatype)
+            region = kdb.Region()
+            if index is not None:
+                region = kdb.Region(self.cell.begin_shapes_rec(index)).merged()
+            self._regions[name] = region
+        return self._regions[name]
 
 
 def _place(box):
@@ -55,16 +65,14 @@ def _um(value):
     return f"{value:g} um"
 
 
-def tie_reach(layout, cell):
+def tie_reach(layers):
     """LU.b: N+ active in the p-well with no substrate tie within reach."""
-    dbu = layout.dbu
-    nwell = _region(layout, cell, "NWell")
-    digisub = _region(layout, cell, "DigiSub")
+    dbu = layers.dbu
+    digisub = layers["DigiSub"]
     digisub_border = digisub - digisub.sized(-max(1, round(0.001 / dbu)))
-    pwell = kdb.Region(cell.bbox()) - _region(layout, cell, "PWell.block") - nwell - digisub_border
-    active = _region(layout, cell, "Activ")
-    psd = _region(layout, cell, "pSD")
-    nplus = (active - (psd | _region(layout, cell, "nSD.block"))) & pwell
+    pwell = kdb.Region(layers.cell.bbox()) - layers["PWell.block"] - layers["NWell"] - digisub_border
+    active, psd = layers["Activ"], layers["pSD"]
+    nplus = (active - (psd | layers["nSD.block"])) & pwell
     ties = active & psd & pwell
 
     # Grow the ties in steps with octagonal corners, as the deck does. The octagon's faces
@@ -80,13 +88,13 @@ def tie_reach(layout, cell):
     return [("LU.b", description, polygon.bbox()) for polygon in nplus.merged().not_interacting(reach).each()]
 
 
-def wide_line_space(layout, cell, rule, layer, space, width, run):
+def wide_line_space(layers, rule, layer, space, width, run):
     """Edge pairs closer than space between any shape and a line wider than width, over a run above run."""
-    dbu = layout.dbu
-    metal = _region(layout, cell, layer)
+    dbu = layers.dbu
+    metal = layers[layer]
     candidates = metal
     if layer in EXCLUDED_FROM_WIDE:
-        candidates = metal - _region(layout, cell, EXCLUDED_FROM_WIDE[layer])
+        candidates = metal - layers[EXCLUDED_FROM_WIDE[layer]]
 
     # A line exactly width wide shrinks to nothing, so only wider lines survive.
     half = round(width / 2 / dbu)
@@ -131,9 +139,10 @@ def check(gds, cell_name=None):
     if cell.bbox().empty():
         raise RuleError(f"{gds}: cell {cell.name} is empty")
 
-    violations = tie_reach(layout, cell)
+    layers = Layers(layout, cell)
+    violations = tie_reach(layers)
     for rule in WIDE_LINE_RULES:
-        violations += wide_line_space(layout, cell, *rule)
+        violations += wide_line_space(layers, *rule)
     return cell.name, [(rule, description, box.to_dtype(layout.dbu)) for rule, description, box in violations]
 
 

@@ -39,6 +39,18 @@ def write(path, shapes, cell="TOP"):
     return path
 
 
+def write_nested(path, shapes, child_shapes, at, cell="TOP"):
+    """A cell with its own shapes and one instance of a child cell placed at (x, y) um."""
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    top, child = layout.create_cell(cell), layout.create_cell(f"{cell}_child")
+    _insert(layout, top, shapes)
+    _insert(layout, child, child_shapes)
+    top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(_nm(at[0]), _nm(at[1]))))
+    layout.write(str(path))
+    return path
+
+
 # latch-up
 
 def tie(x, y, size=1.0):
