@@ -63,10 +63,9 @@ contact on it. P+ active in an n-well is therefore no tie, and N+ active in an n
 tap) is not checked.
 
 The ties are grown 40 times by 0.5 um with octagonal corners, as in the deck's section 7.2
-Latch-up, and every N+
-polygon that does not touch the grown ties is a violation. Its bounding box is reported. Note that
-this is the deck's reading of "any portion of N+ within 20 um" and differs from a Euclidean
-distance from every point in two ways:
+Latch-up, and every N+ polygon that does not touch the grown ties is a violation. Its bounding box
+is reported. Note that this is the deck's reading of "any portion of N+ within 20 um" and differs
+from a Euclidean distance from every point in two ways:
 
 * An N+ area passes as soon as one part of it is within 20 um of a tie. A 40 um strip that starts
   5 um from a tie passes, although its far end is 45 um away.
@@ -120,9 +119,10 @@ the wide lines are found. Edge pairs with the same box are reported once.
      - 50.0
 
 The names and values are those of the kit's deck (sections 5.16 Metal1, 5.17 Metaln and 5.25
-TopMetal2) and of its default rule values, which the technology file repeats. TM2.bR is a recommended rule, which the deck leaves out when it is run with
-``--no_recommended``. The deck's messages for these rules print half the width threshold (0.15 um
-for M1.e), but its checks use the full width.
+TopMetal2) and of its default rule values, which the technology file repeats. TM2.bR is a
+recommended rule, which the deck leaves out when it is run with ``--no_recommended``. The deck's
+messages for these rules print half the width threshold (0.15 um for M1.e), but its checks use the
+full width.
 
 We measure Euclidean space as the deck does, not projected space. With the projection metric,
 KLayout's shielded separation check misses a narrow end folded back 0.2 um beside the wide part of
@@ -139,8 +139,10 @@ axis and once at 45 degrees. The cases are placed 200 um apart in one flat cell,
 run once on that cell::
 
    python3 -m tests.cases.sg13g2_rule_cases build/rule_cases
-   PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
-       --path=build/rule_cases/rule_cases.gds --run_dir=build/rule_deck --no_density --density_thr=2 --mp=1
+   export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+   python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+       --path=build/rule_cases/rule_cases.gds --run_dir=build/rule_deck \
+       --no_density --density_thr=2 --mp=1
    python3 -m tests.cases.sg13g2_rule_cases build/rule_cases \
        --deck-report build/rule_deck/rule_cases_rule_cases_full.lyrdb
 
@@ -181,9 +183,9 @@ just-past cases gave the following.
      - TM2.bR in each
 
 In the 35 cases just inside a limit (an N+ square 19.9 um from its tie, a space 5 nm over the
-limit, or a width or run exactly at its threshold) neither reported any of these rules. The deck's 36 markers for these rules have the
-same boxes as our 36 violations. Three more cases show where the deck's measurement departs from
-the wording of the rules.
+limit, or a width or run exactly at its threshold) neither reported any of these rules. The deck's
+36 markers for these rules have the same boxes as our 36 violations. Three more cases show where
+the deck's measurement departs from the wording of the rules.
 
 .. list-table::
    :header-rows: 1
