@@ -146,9 +146,9 @@ run once on that cell::
    python3 -m tests.cases.sg13g2_rule_cases build/rule_cases \
        --deck-report build/rule_deck/rule_cases_rule_cases_full.lyrdb
 
-The deck ran its main and maximal rule sets in about 11 s with KLayout 0.30.8. The last command maps
-each marker of these rules to its case and prints our findings and the deck's side by side. The
-just-past cases gave the following.
+The deck ran its main and maximal rule sets in about 11 s with KLayout 0.30.8. The last command
+maps each marker of these rules to its case and prints our findings and the deck's side by side.
+The just-past cases gave the following.
 
 .. list-table::
    :header-rows: 1
