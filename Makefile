@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install layouts rings signoff test clean
+.PHONY: all install layouts rings rules signoff test clean
 
 all: signoff
 
@@ -14,11 +14,16 @@ build/.installed: pyproject.toml
 
 layouts: install
 	$(PYTHON) -m olicap.build --out build
+	$(PYTHON) -m olicap.build --kit sg13g2 --out build/sg13g2
 
 rings: layouts
-	$(PYTHON) -m olicap.checks.rings build/gds/*.gds
+	$(PYTHON) -m olicap.checks.rings build/gds/*.gds build/sg13g2/gds/*.gds
 
-signoff: layouts rings
+# LU.b and the wide-metal spaces on every SG13G2 cell, which the kit's deck leaves to a script
+rules: layouts
+	@status=0; for gds in build/sg13g2/gds/*.gds; do $(PYTHON) -m olicap.checks.sg13g2_rules $$gds || status=1; done; exit $$status
+
+signoff: layouts rings rules
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install

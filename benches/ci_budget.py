@@ -13,8 +13,9 @@ import sys
 # (item of the plan's budget, runs, planned CPU-minutes, planned peak GB, commands or None)
 PLAN = [
     ("install and tests", "1", 5, 2, ["python3 -m pip install --quiet -e .[test]", "python3 -m pytest -q"]),
-    ("build, including the logic macro", "1", 5, 2, ["make layouts rings"]),
-    ("primitives on both kits, with their faults", "2 configurations", 8, 1, ["signoff run signoff/prims_sky130.toml"]),
+    ("build, including the logic macro", "1", 5, 2, ["make layouts rings rules"]),
+    ("primitives on both kits, with their faults", "2 configurations", 8, 1,
+     ["signoff run signoff/prims_sky130.toml", "signoff run signoff/prims_sg13g2.toml"]),
     ("OTA on both kits", "2 configurations", 8, 1, None),
     ("ADC DRC, LVS and extraction", "6 cells", 8, 3, None),
     ("comparator offset (2 x 40 samples) and noise", "83", 6, 0.5, None),
@@ -25,7 +26,7 @@ PLAN = [
     ("other ADC faults (two DNL, offset, LVS)", "4", 6, 1, None),
 ]
 # what exists of each item today
-PARTS = {"primitives on both kits, with their faults": "SKY130 only", "build, including the logic macro": "primitives only, no macro yet"}
+PARTS = {"build, including the logic macro": "primitives only, no macro yet"}
 
 
 def measure(command):

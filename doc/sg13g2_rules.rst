@@ -4,17 +4,17 @@ SG13G2 latch-up and wide-line rules
 ``olicap.checks.sg13g2_rules`` measures two groups of SG13G2 rules on one cell of a GDS file: the
 reach of the substrate ties for latch-up (LU.b) and the larger spaces beside wide metal lines
 (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR). The kit's KLayout deck checks the same
-rules, but its findings land in a marker database among those of every other rule. We measure
-these rules ourselves, with the deck's derivations and thresholds, and print one line for each
-violation. The cell is flattened before it is measured. The script is run from the repository's
+rules, but its findings land in a marker database among those of every other rule, and it
+measures LU.b more loosely than the rule reads. We measure these rules ourselves, with the deck's
+layer derivations and thresholds, and print one line for each violation. The cell is flattened before it is measured. The script is run from the repository's
 root as::
 
    python3 -m olicap.checks.sg13g2_rules FILE.gds [CELL]
 
-Without CELL the file must have exactly one top cell. A cell named pair with an N+ square 20.1 um
-from its tie and a Metal2 line 0.235 um from a 0.5 um wide one gives::
+Without CELL the file must have exactly one top cell. A cell named pair with a 1 um N+ square
+whose far edge lies 20.1 um from its tie, and a Metal2 line 0.235 um from a 0.5 um wide one, gives::
 
-   LU.b: N+ active with no substrate tie within 20 um at (21.100, 0.000) to (22.100, 1.000)
+   LU.b: N+ active farther than 20 um from every substrate tie at (21.000, 0.000) to (21.100, 1.000)
    M2.e: Metal2 space under 0.24 um beside a line wider than 0.39 um over a run above 1 um at (0.500, 1.951) to (0.735, 4.049)
    sg13g2_rules pair: 2 violations
 
@@ -62,16 +62,18 @@ p-well. A substrate tie is Activ under pSD inside the p-well, and the deck does 
 contact on it. P+ active in an n-well is therefore no tie, and N+ active in an n-well (an n-well
 tap) is not checked.
 
-The ties are grown 40 times by 0.5 um with octagonal corners, as in the deck's section 7.2
-Latch-up, and every N+ polygon that does not touch the grown ties is a violation. Its bounding box
-is reported. Note that this is the deck's reading of "any portion of N+ within 20 um" and differs
-from a Euclidean distance from every point in two ways:
+The rule reads "max. space from any portion of N+Activ inside PWell to an pSD-PWell tie is
+20 um" (section 7.2 Latch-up of the kit's deck), so every point of the N+ must lie within 20 um of
+some tie. We grow the ties by a circle of 20 um radius (a 256-gon with its vertices on the circle,
+so the reach is 20 um along the axes and diagonals and at least 19.998 um elsewhere) and report
+the box of every part of the N+ left outside. The reported box is the part out of reach, not the
+whole N+ polygon.
 
-* An N+ area passes as soon as one part of it is within 20 um of a tie. A 40 um strip that starts
-  5 um from a tie passes, although its far end is 45 um away.
-* The grown outline is an octagon, not a circle. Its faces lie 20 um out along the axes and the
-  diagonals, but its corners, 22.5 degrees off the axes, lie 21.6 um out. An N+ square 21 um from
-  a tie in that direction passes.
+The kit's deck measures it more loosely. It grows the ties 40 times by 0.5 um with octagonal
+corners and flags an N+ polygon only when no part of it touches the grown ties. An N+ area passes
+there as soon as one part of it is within reach, so a 40 um strip that starts 5 um from a tie
+passes although its far end is 45 um away. The octagon also reaches 21.6 um at 22.5 degrees off
+the axes. Our script flags both, and the comparison below shows each case.
 
 Spaces beside wide lines
 ------------------------
@@ -134,8 +136,8 @@ Comparison with the kit's deck
 ``tests.cases.sg13g2_rule_cases`` draws a case just inside and one just past every limit. For each
 space, width and run threshold the other two are clearly met, so only the limit under test
 decides. The spaces step by 5 nm around the limit, the widths by 0.01 um or 0.05 um and the runs by
-0.05 um, and the LU.b cases put an N+ square 19.9 um and 20.1 um from its tie, once along the x
-axis and once at 45 degrees. The cases are placed 200 um apart in one flat cell, and the deck was
+0.05 um, and the LU.b cases put the far edge (or far corner) of a 1 um N+ square 19.9 um and
+20.1 um from its tie, once along the x axis and once at 45 degrees. The cases are placed 200 um apart in one flat cell, and the deck was
 run once on that cell::
 
    python3 -m tests.cases.sg13g2_rule_cases build/rule_cases
@@ -146,7 +148,7 @@ run once on that cell::
    python3 -m tests.cases.sg13g2_rule_cases build/rule_cases \
        --deck-report build/rule_deck/rule_cases_rule_cases_full.lyrdb
 
-The deck ran its main and maximal rule sets in about 11 s with KLayout 0.30.8. The last command
+The deck ran its main and maximal rule sets in 9.4 s with KLayout 0.30.8. The last command
 maps each marker of these rules to its case and prints our findings and the deck's side by side.
 The just-past cases gave the following.
 
@@ -158,9 +160,9 @@ The just-past cases gave the following.
      - sg13g2_rules
      - deck
    * - LU.b
-     - tie 20.1 away along x, 20.1 away at 45 degrees
+     - far edge 20.1 away along x, far corner 20.1 away at 45 degrees
      - LU.b in both
-     - LU.b in both
+     - nothing (the near part of each square is within reach)
    * - M1.e
      - space 0.215, width 0.31, run 1.05
      - M1.e in each
@@ -182,10 +184,10 @@ The just-past cases gave the following.
      - TM2.bR in each
      - TM2.bR in each
 
-In the 35 cases just inside a limit (an N+ square 19.9 um from its tie, a space 5 nm over the
-limit, or a width or run exactly at its threshold) neither reported any of these rules. The deck's
-36 markers for these rules have the same boxes as our 36 violations. Three more cases show where
-the deck's measurement departs from the wording of the rules.
+In the 35 cases just inside a limit (an N+ square whose far part lies 19.9 um from its tie, a
+space 5 nm over the limit, or a width or run exactly at its threshold) neither reported any of
+these rules. For the wide-line rules the two agree in every case. Four more cases show where the
+deck's measurement departs from the wording of the rules.
 
 .. list-table::
    :header-rows: 1
@@ -193,19 +195,24 @@ the deck's measurement departs from the wording of the rules.
    * - case
      - sg13g2_rules
      - deck
+   * - lu_b_whole_square_20p1: N+ square whose near edge lies 20.1 um from a tie
+     - LU.b
+     - LU.b
    * - lu_b_far_end_45: N+ strip from 5 um to 45 um beside a tie
+     - LU.b
      - clean
-     - clean
-   * - lu_b_off_axis_21: N+ square 21 um from a tie, 22.5 degrees off the x axis
-     - clean
+   * - lu_b_off_axis_21: far corner of an N+ square 21 um from a tie, 22.5 degrees off the x axis
+     - LU.b
      - clean
    * - m1e_folded_line: a 0.3 um wide end folded back 0.2 um beside a 0.5 um wide Metal1 line
      - M1.e
      - M1.e
 
-The script and the deck agree in every case. The deck also reported pSD.c1 (24 markers) because
-our tie squares are drawn without pSD enclosure, and that rule is not part of the script. The
-comparison is a recorded run and not a CI test, because it needs the kit's full deck.
+The script is stricter than the deck on LU.b in the four cases where part of the N+ is within
+reach and part is not, and the two agree wherever a whole N+ area is out of reach. The deck also
+reported pSD.c1 because our tie squares are drawn without pSD enclosure, and that rule is not part
+of the script. The comparison is a recorded run and not a CI test, because it needs the kit's full
+deck.
 
 ``tests/test_sg13g2_rules.py`` writes the same cases into a temporary folder, together with cases
 for the nearer of two ties and the wider of two lines in both orders, the blocking layers, and

@@ -1,6 +1,4 @@
-import os
 import pathlib
-import re
 import runpy
 import subprocess
 
@@ -117,25 +115,9 @@ def test_declarations_option_sets_the_folder(tmp_path, monkeypatch, capsys):
         ratio["main"]([str(tmp_path / "run.log"), str(folder), "--declarations", str(folder)])
 
 
-def run_sg13g2(bench, netlists, folder):
-    """The bench deck after the given netlists, with the kit's typical capacitor models."""
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    deck = [f"* {bench} on SG13G2 test netlists", ".lib cornerCAP.lib cap_typ",
-            *(f".include {path}" for path in netlists), *body, ".end"]
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "set num_threads=1\n")
-    environment = os.environ | {"PDK_ROOT": str(kit.parents[2]), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=600)
-    if done.returncode or re.search(r"(?mi)^\s*error\b|\berror:", done.stdout + done.stderr):
-        raise AssertionError(f"ngspice failed on {bench}:\n{done.stdout[-3000:]}\n{done.stderr[-2000:]}")
-    return done.stdout
-
-
 def test_sg13g2_bench_against_hand_calculation(tmp_path, capsys):
     """The same deck and post script on SG13G2 arrays whose group capacitances follow from cap_cmim."""
-    text = run_sg13g2("mim_array.sp", [ROOT / "tests" / "cases" / "mim_known_sg13g2.spice"], tmp_path)
+    text = decks.run_bench("mim_array.sp", [ROOT / "tests" / "cases" / "mim_known_sg13g2.spice"], tmp_path, kit="sg13g2")
     (tmp_path / "run.log").write_text(text)
 
     caps = ratio["read_caps"](text)

@@ -2,7 +2,6 @@ import math
 
 import pytest
 
-from olicap import build
 from tests.cases import decks, unbalanced
 
 KITS = ["sky130", "sg13g2"]
@@ -16,15 +15,6 @@ for short, source in (("idn", "vidna"), ("ccn", "vccna"), ("idp", "vidpa"), ("cc
     GM_LINES += [f"let slope_{short} = deriv(bal_{short})",
                  f"meas dc gm_{short} find slope_{short} when bal_{short}=0",
                  f"meas dc id_{short} find i({source}) when bal_{short}=0"]
-
-
-@pytest.fixture(scope="module")
-def built_sg13g2(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build_sg13g2")
-    for cell in build.cells("sg13g2"):
-        if cell.name in PAIRS + ["mirror_n"]:
-            cell.write(folder / "gds", folder / "spice")
-    return folder
 
 
 @pytest.fixture

@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from olicap import build, kits
+from olicap import kits
 from olicap.checks import rings
 from olicap.primitives import guard_ring
 from tests.cases import ring_cases as cases
@@ -162,14 +162,6 @@ def test_other_top_cell_fails(msb):
 
 
 # SG13G2
-
-@pytest.fixture(scope="module")
-def built_sg13g2(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("sg13g2")
-    for cell in build.cells("sg13g2"):
-        cell.write(folder / "gds", folder / "spice")
-    return folder
-
 
 @pytest.fixture
 def sg13g2_msb(built_sg13g2, tmp_path):

@@ -31,7 +31,7 @@ def test_every_rule_has_its_limit_cases():
 
 @pytest.mark.parametrize("near_first", [True, False])
 def test_nearer_of_two_ties_counts(tmp_path, near_first):
-    assert _rules(tmp_path, cases.two_ties(19.9, 20.1, near_first)) == []
+    assert _rules(tmp_path, cases.two_ties(19.9, 25.0, near_first)) == []
 
 
 @pytest.mark.parametrize("near_first", [True, False])
@@ -43,15 +43,16 @@ def test_tie_at_exactly_the_reach_passes(tmp_path):
     assert _rules(tmp_path, cases.tie_beside(20.0)) == []
 
 
-def test_far_end_of_nplus_beyond_reach_passes(tmp_path):
-    # the deck flags a whole N+ area only when no part of it is within reach
-    assert _rules(tmp_path, cases.long_nplus(5.0, 40.0)) == []
+def test_far_end_of_nplus_beyond_reach_fails(tmp_path):
+    # the deck passes this strip because its near end is within reach
+    assert _rules(tmp_path, cases.long_nplus(5.0, 40.0)) == ["LU.b"]
+    assert _rules(tmp_path, cases.long_nplus(5.0, 14.9)) == []
 
 
-def test_octagon_reaches_further_off_axis(tmp_path):
-    # 21 um at 22.5 degrees lies inside the deck's octagon
-    assert _rules(tmp_path, cases.tie_diagonal(21.0, 22.5)) == []
-    assert _rules(tmp_path, cases.tie_diagonal(21.7, 22.5)) == ["LU.b"]
+@pytest.mark.parametrize("distance, expected", [(19.9, []), (20.1, ["LU.b"]), (21.0, ["LU.b"])])
+def test_reach_is_round_off_axis(tmp_path, distance, expected):
+    # at 22.5 degrees the deck's octagon reaches 21.6 um
+    assert _rules(tmp_path, cases.tie_diagonal(distance, 22.5)) == expected
 
 
 def test_pplus_in_nwell_is_no_tie(tmp_path):
@@ -64,7 +65,7 @@ def test_nwell_tap_needs_no_substrate_tie(tmp_path):
 
 @pytest.mark.parametrize("gap, expected", [(19.9, []), (20.1, ["LU.b"])])
 def test_tie_in_a_child_cell_counts(tmp_path, gap, expected):
-    gds = cases.write_nested(tmp_path / "case.gds", cases.nplus(6.0 + gap, 3.0), cases.tie(0.0, 0.0), (5.0, 3.0))
+    gds = cases.write_nested(tmp_path / "case.gds", cases.nplus(5.0 + gap, 3.0), cases.tie(0.0, 0.0), (5.0, 3.0))
     _, violations = sg13g2_rules.check(gds)
     assert [rule for rule, _, _ in violations] == expected
 
@@ -138,7 +139,7 @@ def test_main_prints_violations_and_fails(tmp_path, capsys):
     assert sg13g2_rules.main([str(gds)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == "sg13g2_rules pair: 2 violations"
-    assert re.fullmatch(r"LU\.b: .* at \(21\.100, 0\.000\) to \(22\.100, 1\.000\)", lines[0])
+    assert re.fullmatch(r"LU\.b: .* at \(21\.000, 0\.000\) to \(21\.100, 1\.000\)", lines[0])
     assert re.fullmatch(r"M2\.e: .* at \(0\.500, 1\.951\) to \(0\.735, 4\.049\)", lines[1])
 
 

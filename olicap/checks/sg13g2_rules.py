@@ -1,4 +1,4 @@
-"""Latch-up tie reach and spacing beside wide lines on an SG13G2 GDS, measured as the kit's DRC deck does."""
+"""Latch-up tie reach and spacing beside wide lines on an SG13G2 GDS."""
 
 import argparse
 import pathlib
@@ -17,7 +17,8 @@ DECK_LAYERS = {
 }
 
 TIE_REACH = 20.0
-TIE_STEP = 0.5
+# vertices on the circle at every 1.4 degrees, on the axes and diagonals among them
+CIRCLE_POINTS = 256
 
 # rule, layer, least space, line width and parallel run (both exceeded strictly)
 WIDE_LINE_RULES = [
@@ -75,17 +76,15 @@ def tie_reach(layers):
     nplus = (active - (psd | layers["nSD.block"])) & pwell
     ties = active & psd & pwell
 
-    # Grow the ties in steps with octagonal corners, as the deck does. The octagon's faces
-    # lie at the reach, but its vertices (22.5 degrees off the axes) reach 8 % further.
-    reach = ties
-    step = round(TIE_STEP / dbu)
-    grown = 0.0
-    while grown < TIE_REACH:
-        reach = reach.sized(step, step, 1)
-        grown += TIE_STEP
+    # Every part of the N+ must lie within the reach, measured round. The kit's deck grows the
+    # ties in octagonal steps and passes an N+ area that touches the grown ties anywhere, which
+    # lets the far end of a long strip, or a square 21 um away 22.5 degrees off the axes, through.
+    radius = round(TIE_REACH / dbu)
+    circle = kdb.Polygon.ellipse(kdb.Box(-radius, -radius, radius, radius), CIRCLE_POINTS)
+    reach = ties.minkowski_sum(circle).merged() if not ties.is_empty() else kdb.Region()
 
-    description = f"N+ active with no substrate tie within {_um(TIE_REACH)}"
-    return [("LU.b", description, polygon.bbox()) for polygon in nplus.merged().not_interacting(reach).each()]
+    description = f"N+ active farther than {_um(TIE_REACH)} from every substrate tie"
+    return [("LU.b", description, polygon.bbox()) for polygon in (nplus - reach).merged().each()]
 
 
 def wide_line_space(layers, rule, layer, space, width, run):

@@ -1,5 +1,6 @@
 """Rows of MOS fingers on SKY130: diffusion islands with poly fingers, a contact column on every
-source and drain, gate heads on one side and met2 buses on both sides of the row.
+source and drain, gate heads on one side and met2 buses on both sides of the row. The buses, the
+stacking of rows and the schematic lines serve the PCell rows of olicap.draw.pcell_mos too.
 
 A row is described by its islands, each a list of fingers with the order of their source and
 drain. The row's two ends get a dummy finger whose gate, drain and source are all on the net of
@@ -8,15 +9,17 @@ the region at that end.
 
 import dataclasses
 
+from olicap.draw import rows_for
 from olicap.draw.rings import ring_around
 
 BUS_WIDTH = 0.40
 BUS_PITCH = 0.80
 BUS_GAP = 0.90
 STRAP = 0.29
+STRAP_LAYER = "met1"
+LANDING_WIDTH = STRAP
+GATE_STRAP_DROP = STRAP / 2
 LI_WIDTH = 0.33
-BUS_LAYER = "met2"
-BUS_VIA = "via1"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,6 +69,16 @@ def plan_row(islands, length, sd_width, island_gap):
     return regions, fingers
 
 
+def plan_with_dummies(islands, length, sd_width, island_gap, x0):
+    """plan_row from x0, with a dummy finger and its outer region at each end of the row."""
+    regions, fingers = plan_row(islands, length, sd_width, island_gap)
+    pitch = length + sd_width
+    first, last = regions[0], regions[-1]
+    fingers = [(first[0] - pitch / 2, None)] + fingers + [(last[0] + pitch / 2, None)]
+    regions = [(first[0] - pitch, *first[1:])] + regions + [(last[0] + pitch, *last[1:])]
+    return [(x0 + x, net, island) for x, net, island in regions], [(x0 + x, device) for x, device in fingers]
+
+
 def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False):
     """Draw one row with its bottom diffusion edge at y0 (top edge when flip), with a dummy finger
     at each end. Returns the Row and the y of its gate contacts, both in the row's own sense."""
@@ -76,17 +89,12 @@ def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False):
     if not mos["finger_width"][0] <= finger_width <= mos["finger_width"][1]:
         raise ValueError(f"finger width {finger_width} is outside {mos['finger_width']}")
     sd = mos["sd_width"]
-    pitch = length + sd
-    regions, fingers = plan_row(islands, length, sd, mos["island_gap"])
-    first, last = regions[0], regions[-1]
-    fingers = [(first[0] - pitch / 2, None)] + fingers + [(last[0] + pitch / 2, None)]
-    regions = [(first[0] - pitch, *first[1:])] + regions + [(last[0] + pitch, *last[1:])]
+    regions, fingers = plan_with_dummies(islands, length, sd, mos["island_gap"], x0)
     spans = {}
     for x, _, island in regions:
-        left, right = spans.get(island, (x0 + x, x0 + x))
-        spans[island] = (min(left, x0 + x), max(right, x0 + x))
-    regions = [(x0 + x, net) for x, net, _ in regions]
-    fingers = [(x0 + x, device) for x, device in fingers]
+        left, right = spans.get(island, (x, x))
+        spans[island] = (min(left, x), max(right, x))
+    regions = [(x, net) for x, net, _ in regions]
 
     def y(value):
         return y0 - value if flip else y0 + value
@@ -150,34 +158,49 @@ def schematic_devices(rows, kind, kit, finger_width, length, body):
             if device is not None:
                 counts[device] = counts.get(device, 0) + 1
     model = kit.MOS[kind]["device"]
-    return [f"X{device.name} {device.drain} {device.gate} {device.source} {body} {model} "
-            f"w={finger_width * count:g} l={length:g} nf={count}"
-            for device, count in sorted(counts.items(), key=lambda item: item[0].name)]
+    lines = []
+    for device, count in sorted(counts.items(), key=lambda item: item[0].name):
+        size = kit.MOS["size"].format(width=round(finger_width * count, 3), length=round(length, 3), count=count)
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {body} {model} {size}")
+    return lines
+
+
+def strap_overshoot(kit):
+    return kit.CUTS["via1"]["size"] / 2 + kit.RULES["met1.via1_end_enclosure"]
+
+
+def land(canvas, x, y):
+    canvas.cut("via1", x, y)
 
 
 def wire_row(canvas, row, y0, flip, head_centre, down, up):
-    """Drop every source, drain and gate of a row on met1 to its net's met2 bus.
+    """Drop every source, drain and gate of a row on a strap to its net's bus, as the kit's row
+    module lands a strap on a bus.
 
     down: nets of the buses on the side away from the gate heads, nearest first;
     up: nets of the buses beyond the gate heads. Returns {net: [bus y, ...]}.
     """
     kit = canvas.kit
-    via = kit.CUTS["via1"]["size"] / 2 + kit.RULES["met1.via1_end_enclosure"]
-    head_top = head_centre + STRAP / 2
+    style = rows_for(kit)
+    layer, strap = style.STRAP_LAYER, style.STRAP
+    overshoot = style.strap_overshoot(kit)
+    heads = style.head_top(kit, row.finger_width)
 
     def y(value):
         return y0 - value if flip else y0 + value
 
     places = {}
     for index, net in enumerate(down):
-        places.setdefault(net, []).append(-BUS_GAP - index * BUS_PITCH)
+        places.setdefault(net, []).append(-style.BUS_GAP - index * BUS_PITCH)
     for index, net in enumerate(up):
-        places.setdefault(net, []).append(head_top + BUS_GAP + index * BUS_PITCH)
+        places.setdefault(net, []).append(heads + style.BUS_GAP + index * BUS_PITCH)
     if len({*down}) != len(down) or len({*up}) != len(up):
         raise ValueError("a net has two buses on one side of a row")
 
+    # a strap that rises between two gate straps passes their landings
     pitch = row.length + kit.MOS["sd_width"]
-    if up and any(net in up for _, net in row.regions) and pitch / 2 - STRAP < kit.RULES["met1.space"]:
+    room = pitch / 2 - (style.LANDING_WIDTH + strap) / 2
+    if up and any(net in up for _, net in row.regions) and room < kit.RULES[f"{layer}.space"]:
         raise ValueError(f"length {row.length} leaves no room for a drain strap between the gate heads")
 
     for x, net in row.regions:
@@ -185,46 +208,46 @@ def wire_row(canvas, row, y0, flip, head_centre, down, up):
             raise ValueError(f"net {net} has a bus on both sides of one row")
         if net in down:
             target = places[net][0]
-            canvas.box("met1", x - STRAP / 2, y(target - via), x + STRAP / 2, y(0.1))
+            canvas.box(layer, x - strap / 2, y(target - overshoot), x + strap / 2, y(0.1))
         elif net in up:
             target = max(places[net])
-            canvas.box("met1", x - STRAP / 2, y(row.finger_width - 0.1), x + STRAP / 2, y(target + via))
+            canvas.box(layer, x - strap / 2, y(row.finger_width - 0.1), x + strap / 2, y(target + overshoot))
         else:
             raise ValueError(f"net {net} of the row has no bus")
-        canvas.cut("via1", x, y(target))
+        style.land(canvas, x, y(target))
     for x, device in row.fingers:
         if device is None:
             continue
         if device.gate not in up:
             raise ValueError(f"gate net {device.gate} has no bus beyond the heads")
         target = max(places[device.gate])
-        canvas.box("met1", x - STRAP / 2, y(head_centre - STRAP / 2), x + STRAP / 2, y(target + via))
-        canvas.cut("via1", x, y(target))
+        canvas.box(layer, x - strap / 2, y(head_centre - style.GATE_STRAP_DROP), x + strap / 2, y(target + overshoot))
+        style.land(canvas, x, y(target))
     return {net: [y(value) for value in values] for net, values in places.items()}
 
 
 def join_buses(canvas, buses, x_left, x_right, ports):
-    """met2 buses across the rows, and for a net with buses in several places a met3 vertical at
-    each end. Each port is labelled on its lowest bus."""
-    kit = canvas.kit
-    via2 = kit.CUTS["via2"]["size"] / 2
+    """Buses across the rows, and for a net with buses in several places a vertical on the layer
+    above at each end. Each port is labelled on its lowest bus."""
+    layers = canvas.kit.MOS["buses"]
+    via = canvas.kit.CUTS[layers["joiner_via"]]["size"] / 2
     joined = [net for net in buses if len(buses[net]) > 1]
     for net, places in buses.items():
         if net in joined:
             index = joined.index(net)
             left, right = x_left - 0.6 - index * BUS_PITCH, x_right + 0.6 + index * BUS_PITCH
             for x in (left, right):
-                canvas.box("met3", x - BUS_WIDTH / 2, min(places) - 0.3, x + BUS_WIDTH / 2, max(places) + 0.3)
+                canvas.box(layers["joiner"], x - BUS_WIDTH / 2, min(places) - 0.3, x + BUS_WIDTH / 2, max(places) + 0.3)
                 for place in places:
-                    canvas.cut("via2", x, place)
-            left_end, right_end = left - via2 - 0.1, right + via2 + 0.1
+                    canvas.cut(layers["joiner_via"], x, place)
+            left_end, right_end = left - via - 0.1, right + via + 0.1
         else:
             left_end, right_end = x_left - 0.3, x_right + 0.3
         for place in places:
-            canvas.box("met2", left_end, place - BUS_WIDTH / 2, right_end, place + BUS_WIDTH / 2)
+            canvas.box(layers["bus"], left_end, place - BUS_WIDTH / 2, right_end, place + BUS_WIDTH / 2)
         if net in ports:
             low = min(places)
-            canvas.pin("met2", net, left_end, low - BUS_WIDTH / 2, left_end + 0.6, low + BUS_WIDTH / 2)
+            canvas.pin(layers["bus"], net, left_end, low - BUS_WIDTH / 2, left_end + 0.6, low + BUS_WIDTH / 2)
 
 
 ROW_SPACE = 0.80
@@ -234,20 +257,25 @@ def head_centre_of(kit, finger_width):
     return finger_width + kit.MOS["head_gap"] + kit.MOS["poly_licon_end_enclosure"] + kit.CUTS["licon"]["size"] / 2
 
 
+def head_top(kit, finger_width):
+    return head_centre_of(kit, finger_width) + STRAP / 2
+
+
 def stack_rows(canvas, kind, specs, finger_width, length):
     """Rows one above the other, each spec (islands, flip, down, up), with ROW_SPACE between the
-    outermost bus of one row and the next. Returns the rows and {net: [bus y, ...]}."""
-    kit = canvas.kit
-    head_top = head_centre_of(kit, finger_width) + STRAP / 2
+    outermost bus of one row and the next, drawn by the kit's row module. Returns the rows and
+    {net: [bus y, ...]}."""
+    style = rows_for(canvas.kit)
+    top_of_heads = style.head_top(canvas.kit, finger_width)
     rows, buses, top = [], {}, None
     for islands, flip, down, up in specs:
-        below = BUS_GAP + max(len(down) - 1, 0) * BUS_PITCH + BUS_WIDTH / 2
-        above = head_top + BUS_GAP + max(len(up) - 1, 0) * BUS_PITCH + BUS_WIDTH / 2
+        below = style.BUS_GAP + max(len(down) - 1, 0) * BUS_PITCH + BUS_WIDTH / 2
+        above = top_of_heads + style.BUS_GAP + max(len(up) - 1, 0) * BUS_PITCH + BUS_WIDTH / 2
         if top is None:
             y0 = above if flip else below
         else:
             y0 = top + ROW_SPACE + (above if flip else below)
-        row, head_centre = draw_row(canvas, kind, islands, finger_width, length, 0.0, y0, flip)
+        row, head_centre = style.draw_row(canvas, kind, islands, finger_width, length, 0.0, y0, flip)
         for net, places in wire_row(canvas, row, y0, flip, head_centre, down, up).items():
             buses.setdefault(net, []).extend(places)
         rows.append(row)
@@ -256,8 +284,8 @@ def stack_rows(canvas, kind, specs, finger_width, length):
 
 
 def transistor(canvas, kind, fingers, finger_width, length):
-    """One device of any finger count, ports D, G and S on met2 buses, and the body B tied by a
-    tap ring around it. Returns the schematic line."""
+    """One device of any finger count, ports D, G and S on the buses, and the body B tied by a tap
+    ring around it. Returns the schematic line."""
     device = Device("M0", "D", "G", "S")
     row = [(device, "sd" if index % 2 == 0 else "ds") for index in range(fingers)]
     rows, buses = stack_rows(canvas, kind, [([row], False, ["S", "D"], ["G"])], finger_width, length)

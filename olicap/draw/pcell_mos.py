@@ -6,18 +6,16 @@ import sys
 
 import klayout.db as kdb
 
-from olicap.draw.mos import Device, Row, pairs, plan_row  # noqa: F401
-from olicap.draw.rings import ring_around
+from olicap.draw.mos import (BUS_PITCH, BUS_WIDTH, ROW_SPACE, Device, Row, join_buses, pairs,  # noqa: F401
+                             plan_row, plan_with_dummies, schematic_devices, stack_rows, transistor, wire_row)
 
 STRAP = 0.16
+STRAP_LAYER = "Metal1"
 PAD_WIDTH = 0.21
 PAD_HEIGHT = 0.29
-BUS_WIDTH = 0.40
-BUS_PITCH = 0.80
+LANDING_WIDTH = PAD_WIDTH
+GATE_STRAP_DROP = 0.0
 BUS_GAP = 0.70
-ROW_SPACE = 0.80
-BUS_LAYER = "Metal2"
-BUS_VIA = "Via1"
 
 # where the PCell puts a finger: its left region's contacts are centred this far from its origin
 REGION_OFFSET = 0.15
@@ -84,6 +82,10 @@ def head_centre_of(kit, finger_width):
     return finger_width + kit.MOS["head_rise"]
 
 
+def head_top(kit, finger_width):
+    return head_centre_of(kit, finger_width) + kit.CUTS["Cont"]["size"] / 2 + kit.RULES["Metal1.Cont_end_enclosure"]
+
+
 def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False):
     """Draw one row with its bottom Activ edge at y0 (top edge when flip), with a dummy finger at
     each end. Returns the Row and the y of its gate contacts, both in the row's own sense."""
@@ -92,12 +94,8 @@ def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False):
     check_size(kit, finger_width, length)
     sd = mos["sd_width"]
     pitch = length + sd
-    regions, fingers = plan_row(islands, length, sd, mos["island_gap"])
-    first, last = regions[0], regions[-1]
-    fingers = [(first[0] - pitch / 2, None)] + fingers + [(last[0] + pitch / 2, None)]
-    regions = [(first[0] - pitch, *first[1:])] + regions + [(last[0] + pitch, *last[1:])]
-    regions = [(x0 + x, net) for x, net, _ in regions]
-    fingers = [(x0 + x, device) for x, device in fingers]
+    regions, fingers = plan_with_dummies(islands, length, sd, mos["island_gap"], x0)
+    regions = [(x, net) for x, net, _ in regions]
 
     def y(value):
         return y0 - value if flip else y0 + value
@@ -143,122 +141,11 @@ def draw_row(canvas, kind, islands, finger_width, length, x0, y0, flip=False):
     return Row(regions, fingers, row_left, row_right, finger_width, length), head_centre
 
 
-def schematic_devices(rows, kind, kit, finger_width, length, body):
-    """One SPICE line a device with its total width and gate count, as the kit's LVS reads them."""
-    counts = {}
-    for row in rows:
-        for _, device in row.fingers:
-            if device is not None:
-                counts[device] = counts.get(device, 0) + 1
-    model = kit.MOS[kind]["device"]
-    return [f"X{device.name} {device.drain} {device.gate} {device.source} {body} {model} "
-            f"w={_micron(finger_width * count)} l={_micron(length)} ng={count}"
-            for device, count in sorted(counts.items(), key=lambda item: item[0].name)]
+def strap_overshoot(kit):
+    return 0.0
 
 
-def _pad(canvas, x, y):
+def land(canvas, x, y):
+    """A Metal1 pad and Via1 where a strap meets its bus."""
     canvas.box("Metal1", x - PAD_WIDTH / 2, y - PAD_HEIGHT / 2, x + PAD_WIDTH / 2, y + PAD_HEIGHT / 2)
     canvas.cut("Via1", x, y)
-
-
-def wire_row(canvas, row, y0, flip, head_centre, down, up):
-    """Drop every source, drain and gate of a row on Metal1 to its net's Metal2 bus.
-
-    down: nets of the buses on the side away from the gate heads, nearest first;
-    up: nets of the buses beyond the gate heads. Returns {net: [bus y, ...]}.
-    """
-    kit = canvas.kit
-    head_top = head_centre + kit.CUTS["Cont"]["size"] / 2 + kit.RULES["Metal1.Cont_end_enclosure"]
-
-    def y(value):
-        return y0 - value if flip else y0 + value
-
-    places = {}
-    for index, net in enumerate(down):
-        places.setdefault(net, []).append(-BUS_GAP - index * BUS_PITCH)
-    for index, net in enumerate(up):
-        places.setdefault(net, []).append(head_top + BUS_GAP + index * BUS_PITCH)
-    if len({*down}) != len(down) or len({*up}) != len(up):
-        raise ValueError("a net has two buses on one side of a row")
-
-    # a strap that rises between two gate straps passes their via pads
-    pitch = row.length + kit.MOS["sd_width"]
-    if up and any(net in up for _, net in row.regions) and pitch / 2 - (PAD_WIDTH + STRAP) / 2 < kit.RULES["Metal1.space"]:
-        raise ValueError(f"length {row.length} leaves no room for a drain strap between the gate heads")
-
-    for x, net in row.regions:
-        if net in down and net in up:
-            raise ValueError(f"net {net} has a bus on both sides of one row")
-        if net in down:
-            target = places[net][0]
-            canvas.box("Metal1", x - STRAP / 2, y(target), x + STRAP / 2, y(0.1))
-        elif net in up:
-            target = max(places[net])
-            canvas.box("Metal1", x - STRAP / 2, y(row.finger_width - 0.1), x + STRAP / 2, y(target))
-        else:
-            raise ValueError(f"net {net} of the row has no bus")
-        _pad(canvas, x, y(target))
-    for x, device in row.fingers:
-        if device is None:
-            continue
-        if device.gate not in up:
-            raise ValueError(f"gate net {device.gate} has no bus beyond the heads")
-        target = max(places[device.gate])
-        canvas.box("Metal1", x - STRAP / 2, y(head_centre), x + STRAP / 2, y(target))
-        _pad(canvas, x, y(target))
-    return {net: [y(value) for value in values] for net, values in places.items()}
-
-
-def join_buses(canvas, buses, x_left, x_right, ports):
-    """Metal2 buses across the rows, and for a net with buses in several places a Metal3 vertical
-    at each end. Each port is labelled on its lowest bus."""
-    via2 = canvas.kit.CUTS["Via2"]["size"] / 2
-    joined = [net for net in buses if len(buses[net]) > 1]
-    for net, places in buses.items():
-        if net in joined:
-            index = joined.index(net)
-            left, right = x_left - 0.6 - index * BUS_PITCH, x_right + 0.6 + index * BUS_PITCH
-            for x in (left, right):
-                canvas.box("Metal3", x - BUS_WIDTH / 2, min(places) - 0.3, x + BUS_WIDTH / 2, max(places) + 0.3)
-                for place in places:
-                    canvas.cut("Via2", x, place)
-            left_end, right_end = left - via2 - 0.1, right + via2 + 0.1
-        else:
-            left_end, right_end = x_left - 0.3, x_right + 0.3
-        for place in places:
-            canvas.box("Metal2", left_end, place - BUS_WIDTH / 2, right_end, place + BUS_WIDTH / 2)
-        if net in ports:
-            low = min(places)
-            canvas.pin("Metal2", net, left_end, low - BUS_WIDTH / 2, left_end + 0.6, low + BUS_WIDTH / 2)
-
-
-def stack_rows(canvas, kind, specs, finger_width, length):
-    """Rows one above the other, each spec (islands, flip, down, up), with ROW_SPACE between the
-    outermost bus of one row and the next. Returns the rows and {net: [bus y, ...]}."""
-    kit = canvas.kit
-    head_top = head_centre_of(kit, finger_width) + kit.CUTS["Cont"]["size"] / 2 + kit.RULES["Metal1.Cont_end_enclosure"]
-    rows, buses, top = [], {}, None
-    for islands, flip, down, up in specs:
-        below = BUS_GAP + max(len(down) - 1, 0) * BUS_PITCH + BUS_WIDTH / 2
-        above = head_top + BUS_GAP + max(len(up) - 1, 0) * BUS_PITCH + BUS_WIDTH / 2
-        if top is None:
-            y0 = above if flip else below
-        else:
-            y0 = top + ROW_SPACE + (above if flip else below)
-        row, head_centre = draw_row(canvas, kind, islands, finger_width, length, 0.0, y0, flip)
-        for net, places in wire_row(canvas, row, y0, flip, head_centre, down, up).items():
-            buses.setdefault(net, []).extend(places)
-        rows.append(row)
-        top = y0 + (below if flip else above)
-    return rows, buses
-
-
-def transistor(canvas, kind, fingers, finger_width, length):
-    """One device of any finger count, ports D, G and S on Metal2 buses, and the body B tied by a
-    tap ring around it. Returns the schematic line."""
-    device = Device("M0", "D", "G", "S")
-    row = [(device, "sd" if index % 2 == 0 else "ds") for index in range(fingers)]
-    rows, buses = stack_rows(canvas, kind, [([row], False, ["S", "D"], ["G"])], finger_width, length)
-    join_buses(canvas, buses, rows[0].x0, rows[0].x1, ["D", "G", "S"])
-    ring_around(canvas, canvas.kit.MOS[kind]["ring"], "B")
-    return schematic_devices(rows, kind, canvas.kit, finger_width, length, "B")[0]

@@ -121,6 +121,8 @@ MOS = {
     "sd_width": 0.38,
     "island_gap": 0.30,
     "head_rise": 0.32,
+    "buses": {"bus": "Metal2", "bus_via": "Via1", "joiner": "Metal3", "joiner_via": "Via2"},
+    "size": "w={width:g}u l={length:g}u ng={count}",
 }
 
 # MIM arrays drawn by olicap.primitives.mim_array: cap_cmim between Metal5 and TopMetal1, the

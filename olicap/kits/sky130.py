@@ -115,6 +115,8 @@ MOS = {
     "poly_licon_end_enclosure": 0.08,
     "npc_enclosure": 0.10,
     "island_gap": 0.40,
+    "buses": {"bus": "met2", "bus_via": "via1", "joiner": "met3", "joiner_via": "via2"},
+    "size": "w={width:g} l={length:g} nf={count}",
 }
 
 # MIM arrays drawn by olicap.primitives.mim_array: plates, the wiring below the bottom plate and

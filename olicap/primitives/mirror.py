@@ -38,10 +38,10 @@ def generate(kit, name, ratio=2, reference_pairs=1, finger_width=2.0, length=1.0
     # the source bus runs out to the ring on both sides, so sources and body are one net
     (source,) = buses["VSS"]
     half = mos.BUS_WIDTH / 2
-    canvas.box(mos.BUS_LAYER, outer[0], source - half, outer[2], source + half)
+    canvas.box(kit.MOS["buses"]["bus"], outer[0], source - half, outer[2], source + half)
     ring = tap_width(kit, "ptap")
     for x in (outer[0], outer[2] - ring):
-        canvas.cut(mos.BUS_VIA, x + ring / 2, source)
+        canvas.cut(kit.MOS["buses"]["bus_via"], x + ring / 2, source)
 
     devices = mos.schematic_devices(rows, "nfet", kit, finger_width, length, "VSS")
     ports = ["IN", "OUT", "VCAS", "VSS"]

@@ -1,4 +1,4 @@
-"""Runs a bench deck of benches/ on netlists of our choosing, with the kit's tt models and supply."""
+"""Runs a bench deck of benches/ on netlists of our choosing, with the kit's typical models and supply."""
 
 import os
 import pathlib
@@ -25,7 +25,7 @@ def run_bench(bench, netlists, folder, extra_control=(), kit="sky130"):
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     elif kit == "sg13g2":
         tech = pdk / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        models = [f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt"]
+        models = [f".lib {tech / 'models' / 'cornerMOSlv.lib'} mos_tt", f".lib {tech / 'models' / 'cornerCAP.lib'} cap_typ"]
         # the kit's .spiceinit loads the PSP model and resolves its paths from PDK_ROOT and PDK
         shutil.copy(tech / ".spiceinit", folder / ".spiceinit")
         environment |= {"PDK_ROOT": str(pdk), "PDK": "ihp-sg13g2"}

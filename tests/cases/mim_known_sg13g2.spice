@@ -1,5 +1,5 @@
 * SG13G2 arrays with known unequal units for the mim_array bench's hand check.
-* Written by tests/cases/mim_known_sg13g2.py: every unit is 2 x 2 um but B1 of mim_msb and SPLIT of mim_lsb.
+* Written by tests/cases/mim_known.py: every unit is 2 x 2 um but B1 of mim_msb and SPLIT of mim_lsb.
 .subckt mim_msb TOP B32 B16 B8 B4 B2 B1 SPARE REF
 XU0 TOP B32 cap_cmim w=2u l=2u
 XU1 TOP B32 cap_cmim w=2u l=2u

@@ -61,24 +61,25 @@ def nplus(x, y, width=1.0, height=1.0):
     return [("Activ", (x, y, x + width, y + height))]
 
 
-def tie_beside(gap):
-    """A 1 um tie with an N+ square gap um to its right."""
-    return tie(0.0, 0.0) + nplus(1.0 + gap, 0.0)
+def tie_beside(distance):
+    """A 1 um tie with a 1 um N+ square to its right whose far edge lies distance um (at least 1) from it."""
+    return tie(0.0, 0.0) + nplus(distance, 0.0)
 
 
 def tie_diagonal(distance, angle=45.0):
-    """An N+ square whose near corner lies distance um from the tie's corner, angle degrees above the x axis."""
+    """An N+ square whose far corner lies distance um from the tie's corner, angle degrees above the x axis."""
     dx = round(distance * math.cos(math.radians(angle)) / GRID) * GRID
     dy = round(distance * math.sin(math.radians(angle)) / GRID) * GRID
-    return tie(0.0, 0.0) + nplus(1.0 + dx, 1.0 + dy)
+    return tie(0.0, 0.0) + nplus(dx, dy)
 
 
 def two_ties(near, far, near_first):
-    """N+ square between two ties, near um to the left and far um to the right."""
+    """An N+ square between two ties: its far edge lies near um from the left tie and far um from the
+    right one (both at least 1)."""
     left = tie(0.0, 0.0)
-    right = tie(1.0 + near + 1.0 + far, 0.0)
+    right = tie(near + far, 0.0)
     ties = left + right if near_first else right + left
-    return ties + nplus(1.0 + near, 0.0)
+    return ties + nplus(near, 0.0)
 
 
 def long_nplus(near_gap, length):
@@ -156,10 +157,11 @@ def limit_cases():
 
 
 def other_cases():
-    """Cases where the rule's wording and the deck's measurement can part."""
+    """Cases where the rule's wording and the deck's measurement part."""
     return [
-        ("lu_b_far_end_45", long_nplus(5.0, 40.0), set()),
-        ("lu_b_off_axis_21", tie_diagonal(21.0, 22.5), set()),
+        ("lu_b_whole_square_20p1", tie_beside(21.1), {"LU.b"}),
+        ("lu_b_far_end_45", long_nplus(5.0, 40.0), {"LU.b"}),
+        ("lu_b_off_axis_21", tie_diagonal(21.0, 22.5), {"LU.b"}),
         ("m1e_folded_line", folded_line(), {"M1.e"}),
     ]
 
