@@ -1,8 +1,8 @@
 # Olicap
 
-Olicap draws matched analog primitives on open PDKs and builds a fully differential 10-bit SAR
-ADC on SKY130 from them. Every layout and netlist is generated from Python source at each build,
-and every block is judged by `signoff`.
+Olicap draws matched analog primitives on two open PDKs, SKY130 and SG13G2, and builds a fully
+differential 10-bit SAR ADC on SKY130 from them. Every layout and netlist is generated from Python
+source at each build, and every block is judged by `signoff`.
 
 ## Set-up
 
@@ -17,7 +17,8 @@ imports, which today are klayout and pytest; the others are added with the first
 imports them.
 
 The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen and KLayout,
-with the sky130A process kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last
+with the sky130A and ihp-sg13g2 process kits under `$PDK_ROOT`. The SG13G2 transistors are the
+kit's SG13_dev PCells, which the build loads from ihp-sg13g2's libs.tech/klayout/python. `signoff` is the project's sign-off. Its last
 line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that
 failed is listed in `signoff/pending`, which holds every part of the specification that is not
 met or not built yet.
@@ -26,24 +27,29 @@ met or not built yet.
 
 | cell | kit | what it is |
 |---|---|---|
-| mim_msb | SKY130 | MSB array of the DAC: groups of 32, 16, 8, 4, 2 and 1 units and a spare unit on an 8 by 8 grid, in a dummy ring |
-| mim_lsb | SKY130 | LSB array: groups of 4, 2 and 1 units and the split capacitor's unit on a 2 by 4 grid, in a dummy ring |
-| guard_ring | SKY130 | a closed p-tap ring with contacts and continuous met1 |
-| pair_id_n, pair_id_p | SKY130 | interdigitated NMOS and PMOS differential pairs, one row A B B A, in a guard ring |
-| pair_cc_n, pair_cc_p | SKY130 | common-centroid pairs, two rows crossed, in a guard ring |
-| mirror_n | SKY130 | cascoded NMOS current mirror with a ratio parameter (drawn at 1:2), in a guard ring |
-| nfet_3f, pfet_4f | SKY130 | one own-drawn transistor (3 fingers, 4 fingers) with its body tied by a guard ring, for LVS of the drawing alone |
+| mim_msb | SKY130, SG13G2 | MSB array of the DAC: groups of 32, 16, 8, 4, 2 and 1 units and a spare unit on an 8 by 8 grid, in a dummy ring |
+| mim_lsb | SKY130, SG13G2 | LSB array: groups of 4, 2 and 1 units and the split capacitor's unit on a 2 by 4 grid, in a dummy ring |
+| guard_ring | SKY130, SG13G2 | a closed p-tap ring with contacts and continuous metal 1 |
+| pair_id_n, pair_id_p | SKY130, SG13G2 | interdigitated NMOS and PMOS differential pairs, one row A B B A, in a guard ring |
+| pair_cc_n, pair_cc_p | SKY130, SG13G2 | common-centroid pairs, two rows crossed, in a guard ring |
+| mirror_n | SKY130, SG13G2 | cascoded NMOS current mirror with a ratio parameter (drawn at 1:2), in a guard ring |
+| nfet_3f, pfet_4f | SKY130, SG13G2 | one transistor (3 fingers, 4 fingers) with its body tied by a guard ring, for LVS of the row drawing alone |
 
-The unit is a 2.0 um by 2.0 um `sky130_fd_pr__cap_mim_m3_1`. The array generator takes any list
-of integer weights and a grid, and the unit size is a parameter. The transistors are
-`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, drawn by our own code.
+On SKY130 the unit is a 2.0 um by 2.0 um `sky130_fd_pr__cap_mim_m3_1`, and on SG13G2 a 2.0 um by
+2.0 um `cap_cmim`. The array generator takes any list of integer weights and a grid, and the unit
+size is a parameter. The SKY130 transistors are `sky130_fd_pr__nfet_01v8` and
+`sky130_fd_pr__pfet_01v8`, drawn by our own code. The SG13G2 transistors are `sg13_lv_nmos` and
+`sg13_lv_pmos`, one kit PCell a finger, with our own gate contacts and routing. SG13G2 cells are
+built into build/sg13g2/ and signed off in signoff/prims_sg13g2.toml.
 
 | command | what it does |
 |---|---|
-| `make layouts` | writes build/gds/CELL.gds, its ring declaration CELL.json and build/spice/CELL.spice |
-| `make rings` | `python3 -m olicap.checks.rings build/gds/*.gds`, the guard and dummy ring check |
+| `make layouts` | writes build/gds/CELL.gds, its ring declaration CELL.json and build/spice/CELL.spice, and the same for SG13G2 under build/sg13g2/ |
+| `make rings` | `python3 -m olicap.checks.rings` on every cell of both kits, the guard and dummy ring check |
+| `make rules` | `python3 -m olicap.checks.sg13g2_rules FILE.gds` on every SG13G2 cell: LU.b and the spaces beside wide metal lines |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make test` | pytest |
 
-See doc/primitives.rst for the arrays and their measured figures, doc/design_review.rst for the
-review of the plan, and doc/ci_budget.rst for the time that CI takes.
+See doc/primitives.rst for the cells and their measured figures, doc/sg13g2_rules.rst for the
+SG13G2 rule script, doc/design_review.rst for the review of the plan, and doc/ci_budget.rst for
+the time that CI takes.
