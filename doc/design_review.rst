@@ -24,8 +24,10 @@ for them, since the blocks they concern are not built yet.
      - Sign-off uses libs.tech/combined (0.24 % for the unit, about 0.11 LSB sigma at the MSB
        transition). The unit size is a parameter of the array generator (``unit``), so a larger
        unit can be drawn if the older figure holds.
-     - ``tests/test_mim_array.py::test_unit_size_is_a_parameter``. The yield with both models:
-       the behavioural model step. The linearity rows: the DAC step.
+     - ``tests/test_mim_array.py::test_unit_size_is_a_parameter``. The yield with both models in
+       doc/linearity_yield.rst (``python3 -m olicap.model.yield_study``): 1.000 of 1,000 samples
+       pass with the combined model at 2 um, 0.580 with the older one, and the older one needs a
+       6 um unit. The linearity rows: the DAC step.
    * - R2
      - CI could not end within 60 minutes on 2 cores: full-tile transients of 14.5 minutes each,
        the DEL9 fault and a record at three corners.
@@ -69,12 +71,14 @@ for them, since the blocks they concern are not built yet.
      - Later step: the mixed-signal record, row enob_record_gap.
    * - R8
      - A parasitic Cp on the LSB top plate breaks the one-eighth weights: 0.6 C gives 0.49 LSB DNL
-       and 0.97 LSB INL.
+       and 0.96 LSB INL (0.964 by the closed form).
      - high
      - The LSB capacitors and the split capacitor form their own 2 by 4 array (mim_lsb) in a dummy
        ring, so the LSB net stays inside a small array. Cp is budgeted at 0.1 C after extraction.
-     - mim_lsb in ``signoff/prims_sky130.toml`` (drc, lvs, mim_ratio). The closed form: the
-       behavioural model step. Row lsb_parasitic: the DAC step.
+     - mim_lsb in ``signoff/prims_sky130.toml`` (drc, lvs, mim_ratio). The closed form:
+       ``tests/test_model.py::test_lsb_top_parasitic_of_six_tenths``. The extracted mim_lsb has
+       Cp of 0.31 C, mostly to its dummy ring and the substrate (doc/model.rst), three times the
+       budget. Row lsb_parasitic and the fix: the DAC step.
    * - R9
      - The next-release rows on the locked pending list block every release.
      - low

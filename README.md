@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 
 Both install the Python packages in `pyproject.toml` first. The plan names klayout, gdstk, numpy,
 scipy, jinja2 and pytest, and PyPI serves them all. The project installs only those that its code
-imports, which today are klayout and pytest; the others are added with the first code that
+imports, which today are klayout, numpy and pytest; the others are added with the first code that
 imports them.
 
 The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen and KLayout,
@@ -48,8 +48,12 @@ built into build/sg13g2/ and signed off in signoff/prims_sg13g2.toml.
 | `make rings` | `python3 -m olicap.checks.rings` on every cell of both kits, the guard and dummy ring check |
 | `make rules` | `python3 -m olicap.checks.sg13g2_rules FILE.gds` on every SG13G2 cell: LU.b and the spaces beside wide metal lines |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
+| `python3 -m olicap.model --weights FILE.json` | DNL, INL, missing codes, the sine-histogram cross-check and ENOB of the behavioural SAR loop for a set of DAC capacitances (`--ideal` for binary ones) |
+| `python3 benches/dac_weights.py LOG NETLISTS OUT.json` | such a file from a mim_array run and the extracted arrays |
+| `python3 -m olicap.model.yield_study` | the linearity yield under unit mismatch for both SKY130 mismatch models, written to doc/linearity_yield.rst |
 | `make test` | pytest |
 
 See doc/primitives.rst for the cells and their measured figures, doc/sg13g2_rules.rst for the
-SG13G2 rule script, doc/design_review.rst for the review of the plan, and doc/ci_budget.rst for
+SG13G2 rule script, doc/model.rst for the behavioural model and the MCS model,
+doc/linearity_yield.rst for the yield under mismatch, doc/design_review.rst for the review of the plan, and doc/ci_budget.rst for
 the time that CI takes.
