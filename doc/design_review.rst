@@ -27,7 +27,7 @@ for them, since the blocks they concern are not built yet.
      - ``tests/test_mim_array.py::test_unit_size_is_a_parameter``. The yield with both models in
        doc/linearity_yield.rst (``python3 -m olicap.model.yield_study``): 1.000 of 1,000 samples
        pass with the combined model at 2 um, 0.580 with the older one, and the older one needs a
-       6 um unit. The linearity rows: the DAC step.
+       5 um unit (53 fF) for 20 samples to pass with a chance of 0.98. The linearity rows: the DAC step.
    * - R2
      - CI could not end within 60 minutes on 2 cores: full-tile transients of 14.5 minutes each,
        the DEL9 fault and a record at three corners.

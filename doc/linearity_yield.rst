@@ -9,7 +9,8 @@ the one-unit split capacitor on the LSB side) from their own units, and converts
 behavioural loop (``olicap.model.loop``) without parasitics or noise. A sample passes when its
 worst DNL is at most 0.8 LSB, its worst INL (end-point fit) at most 1.0 LSB and no code
 is missing, as the linearity rows ask of each of their 20 samples. The last column is the
-chance that 20 samples all pass, the share of passing samples to the power 20.
+chance that 20 samples all pass, the share of passing samples to the power 20, so a 1 there
+means that every sample of the row passed, not a proof that none can fail.
 
 The unit sigma is the model's coefficient over the square root of the unit's area: 0.47 % um for
 sw_mm_cmim of the kit's libs.tech/combined models, which sign-off loads, and 2.8 % um for the
@@ -23,6 +24,7 @@ model                            unit (um)  unit C (fF)  unit sigma  median wors
 libs.tech/combined (sw_mm_cmim)  2          9.2          0.235 %     0.100             0.157             1.000       1.000       1.000             1.000      1
 libs.tech/combined (sw_mm_cmim)  3          19.8         0.157 %     0.067             0.105             1.000       1.000       1.000             1.000      1
 libs.tech/combined (sw_mm_cmim)  4          34.4         0.118 %     0.050             0.076             1.000       1.000       1.000             1.000      1
+libs.tech/combined (sw_mm_cmim)  5          53.0         0.094 %     0.039             0.062             1.000       1.000       1.000             1.000      1
 libs.tech/combined (sw_mm_cmim)  6          75.6         0.078 %     0.033             0.051             1.000       1.000       1.000             1.000      1
 libs.tech/combined (sw_mm_cmim)  8          132.8        0.059 %     0.025             0.039             1.000       1.000       1.000             1.000      1
 libs.tech/combined (sw_mm_cmim)  10         206.0        0.047 %     0.020             0.031             1.000       1.000       1.000             1.000      1
@@ -30,6 +32,7 @@ libs.tech/combined (sw_mm_cmim)  12         295.2        0.039 %     0.016      
 libs.tech/ngspice (older)        2          9.2          1.400 %     0.561             0.899             0.749       0.603       0.929             0.580      1.86e-05
 libs.tech/ngspice (older)        3          19.8         0.933 %     0.400             0.626             0.917       0.889       0.984             0.870      0.0617
 libs.tech/ngspice (older)        4          34.4         0.700 %     0.305             0.465             0.985       0.990       1.000             0.981      0.681
+libs.tech/ngspice (older)        5          53.0         0.560 %     0.233             0.367             0.999       1.000       1.000             0.999      0.98
 libs.tech/ngspice (older)        6          75.6         0.467 %     0.201             0.305             1.000       1.000       1.000             1.000      1
 libs.tech/ngspice (older)        8          132.8        0.350 %     0.149             0.234             1.000       1.000       1.000             1.000      1
 libs.tech/ngspice (older)        10         206.0        0.280 %     0.119             0.184             1.000       1.000       1.000             1.000      1
@@ -37,8 +40,8 @@ libs.tech/ngspice (older)        12         295.2        0.233 %     0.102      
 ===============================  =========  ===========  ==========  ================  ================  ==========  ==========  ================  =========  ========
 
 With the older model the smallest unit studied whose 20 samples all pass with a chance of at
-least 0.9 is 6 um. The sampling capacitance of each side grows with the unit's area, and
+least 0.9 is 5 um. The sampling capacitance of each side grows with the unit's area, and
 with it the array's area and the drivers' charge per conversion.
 
-The table was made with ``python3 -m olicap.model.yield_study`` at commit 086e853 on 2026-12-24, with 1000
+The table was made with ``python3 -m olicap.model.yield_study`` at commit c464561 on 2026-12-24, with 1000
 samples for each row and the seed 2026.

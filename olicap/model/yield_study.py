@@ -88,7 +88,13 @@ def write(results, command, path):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     meets = [result["unit"] for result in results
              if result["model"] == "ngspice" and (result["all"] / result["samples"]) ** RUN >= 0.9]
+    def sampling_pf(unit):
+        # each top plate carries 63 7/8 units
+        return 63.875 * CAPACITANCE_PER_AREA * (unit + GROWTH) ** 2 / 1000
+
     smallest = f"{min(meets):g} um" if meets else "none of the sizes studied"
+    cost = (f" It samples on {sampling_pf(min(meets)):.2f} pF on each side, against {sampling_pf(UNITS[0]):.2f} pF for the "
+            f"{UNITS[0]:g} um unit.") if meets else ""
     text = f"""Linearity yield under unit mismatch
 ===================================
 
@@ -112,8 +118,8 @@ pessimistic. The unit capacitance is the kit's 2 fF/um2 over the drawn size grow
 {table(results)}
 
 With the older model the smallest unit studied whose {RUN} samples all pass with a chance of at
-least 0.9 is {smallest}. The sampling capacitance of each side grows with the unit's area, and
-with it the array's area and the drivers' charge per conversion.
+least 0.9 is {smallest}.{cost} The array's area and the drivers' charge per conversion grow in
+the same proportion.
 
 The table was made with ``{command}`` at commit {commit} on {datetime.date.today()}, with {results[0]['samples']}
 samples for each row and the seed {SEED}.
