@@ -40,8 +40,8 @@ libs.tech/ngspice (older)        12         295.2        0.233 %     0.102      
 ===============================  =========  ===========  ==========  ================  ================  ==========  ==========  ================  =========  ========
 
 With the older model the smallest unit studied whose 20 samples all pass with a chance of at
-least 0.9 is 5 um. The sampling capacitance of each side grows with the unit's area, and
-with it the array's area and the drivers' charge per conversion.
+least 0.9 is 5 um. It samples on 3.39 pF on each side, against 0.59 pF for the 2 um unit. The array's area and the drivers' charge per conversion grow in
+the same proportion.
 
-The table was made with ``python3 -m olicap.model.yield_study`` at commit c464561 on 2026-12-24, with 1000
+The table was made with ``python3 -m olicap.model.yield_study`` at commit d6f6dd3 on 2026-12-24, with 1000
 samples for each row and the seed 2026.
