@@ -6,15 +6,15 @@ CI budget
 CI must end within 60 minutes on a machine with 2 cores and 24 GB, which gives 120 CPU-minutes.
 The plan keeps 10 of them spare. The table holds the plan's budget for each item and, for each
 item that exists, the CPU time (user and system, every process) and the peak resident memory of
-one process that ``benches/ci_budget.py`` measured at commit bf72e13 on 2026-12-24,
+one process that ``benches/ci_budget.py`` measured at commit b6266f6 on 2026-12-24,
 on a machine with 8 cores.
 
 ==============================================================  ================  ===================  ============  ====================================  =============  =================
 CI item                                                         runs              planned CPU-minutes  planned peak  measured CPU-minutes                  measured peak  wall time
 ==============================================================  ================  ===================  ============  ====================================  =============  =================
-install and tests                                               1                 5                    2 GB          1.27                                  0.16 GB        0:06.07 + 1:06.67
-build, including the logic macro                                1                 5                    2 GB          0.14 (primitives only, no macro yet)  0.11 GB        0:08.84
-primitives on both kits, with their faults                      2 configurations  8                    1 GB          1.16                                  0.40 GB        0:09.91 + 0:09.46
+install and tests                                               1                 5                    2 GB          1.31                                  0.16 GB        0:06.11 + 1:07.77
+build, including the logic macro                                1                 5                    2 GB          0.16 (primitives only, no macro yet)  0.11 GB        0:09.92
+primitives on both kits, with their faults                      2 configurations  8                    1 GB          1.14                                  0.40 GB        0:10.65 + 0:08.42
 OTA on both kits                                                2 configurations  8                    1 GB          not built yet
 ADC DRC, LVS and extraction                                     6 cells           8                    3 GB          not built yet
 comparator offset (2 x 40 samples) and noise                    83                6                    0.5 GB        not built yet
