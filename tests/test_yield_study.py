@@ -46,3 +46,18 @@ def test_same_seed_same_result():
 def test_unknown_model_or_size_fails(model, unit):
     with pytest.raises(ValueError):
         yield_study.study(model, unit, samples=1)
+
+
+def test_mismatch_spread_at_code_512_against_the_budget():
+    # Code 512 is as wide as the MSB step less every step below it. Per side that is 32 units
+    # against 31 MSB units (the LSB side adds 7/64 of a unit's variance), halved on the
+    # differential and added over two sides: sigma = sqrt(2 x 0.25 x 63.11) = 5.62 unit sigmas,
+    # or 44.9 unit sigmas in LSB of an eighth of a unit.
+    rng = np.random.default_rng(11)
+    sigma = 0.01
+    widths = []
+    for _ in range(300):
+        converter = yield_study.loop.Converter(yield_study.draw_side(rng, sigma), yield_study.draw_side(rng, sigma))
+        widths.append(yield_study.linearity.dnl(yield_study.linearity.transition_levels(converter))[511])
+    assert np.std(widths) == pytest.approx(44.9 * sigma, rel=0.15)
+    assert abs(np.mean(widths)) < 0.1
