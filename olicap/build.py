@@ -10,21 +10,14 @@ MSB_GROUPS = [("B32", 32), ("B16", 16), ("B8", 8), ("B4", 4), ("B2", 2), ("B1", 
 LSB_GROUPS = [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)]
 
 
+# gate length of the cascoded mirror: the 1.2 V kit needs longer cascodes for their output
+# resistance at 1.08 V
+MIRROR_LENGTH = {"sky130": 1.0, "sg13g2": 2.0}
+
+
 def cells(kit_name):
     kit = kits.load(kit_name)
-    if kit.NAME == "sg13g2":
-        return [
-            mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),
-            mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4),
-            guard_ring.generate(kit, "guard_ring", 10.0, 10.0, "ptap"),
-            pair.generate(kit, "pair_id_n", "interdigitated", "nfet"),
-            pair.generate(kit, "pair_id_p", "interdigitated", "pfet"),
-            pair.generate(kit, "pair_cc_n", "common_centroid", "nfet"),
-            pair.generate(kit, "pair_cc_p", "common_centroid", "pfet"),
-            mirror.generate(kit, "mirror_n", ratio=2, length=2.0),
-            transistor.generate(kit, "nfet_3f", "nfet", fingers=3, finger_width=1.5, length=0.13),
-            transistor.generate(kit, "pfet_4f", "pfet", fingers=4, finger_width=2.0, length=0.35),
-        ]
+    shortest = kit.MOS["length"][0]
     return [
         mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),
         mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4),
@@ -33,8 +26,8 @@ def cells(kit_name):
         pair.generate(kit, "pair_id_p", "interdigitated", "pfet"),
         pair.generate(kit, "pair_cc_n", "common_centroid", "nfet"),
         pair.generate(kit, "pair_cc_p", "common_centroid", "pfet"),
-        mirror.generate(kit, "mirror_n", ratio=2),
-        transistor.generate(kit, "nfet_3f", "nfet", fingers=3, finger_width=1.5, length=0.15),
+        mirror.generate(kit, "mirror_n", ratio=2, length=MIRROR_LENGTH[kit.NAME]),
+        transistor.generate(kit, "nfet_3f", "nfet", fingers=3, finger_width=1.5, length=shortest),
         transistor.generate(kit, "pfet_4f", "pfet", fingers=4, finger_width=2.0, length=0.35),
     ]
 

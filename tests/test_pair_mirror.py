@@ -2,12 +2,11 @@ import math
 
 import pytest
 
+from olicap.build import MIRROR_LENGTH
 from tests.cases import decks, unbalanced
 
 KITS = ["sky130", "sg13g2"]
 PAIRS = ["pair_id_n", "pair_cc_n", "pair_id_p", "pair_cc_p"]
-# gate length of each kit's mirror in olicap.build
-MIRROR_LENGTH = {"sky130": 1.0, "sg13g2": 2.0}
 # what the test adds to the pair bench: each pair's gm (the slope of the current difference
 # against the swept input) and drain current at balance
 GM_LINES = []
