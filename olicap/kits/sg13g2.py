@@ -54,6 +54,7 @@ CUTS = {
     "Via4": {"size": 0.19, "space": 0.22, "below": "Metal4", "above": "Metal5"},
     "Vmim": {"size": 0.42, "space": 0.52, "below": "MIM", "above": "TopMetal1"},
     "TopVia1": {"size": 0.42, "space": 0.42, "below": "Metal5", "above": "TopMetal1"},
+    "TopVia2": {"size": 0.90, "space": 1.06, "below": "TopMetal1", "above": "TopMetal2"},
 }
 
 RULES = {
@@ -171,8 +172,7 @@ MIM = {
     "tie_enclosure": RULES["TopMetal1.TopVia1_enclosure"],
     "tie_plate_enclosure": RULES["Metal5.TopVia1_enclosure"],
     "join": "upper",
-    # TopVia2 and TopMetal2 (TV2.a, TV2.d, TM2.a, TM2.b)
-    "upper_cut_size": 0.90,
+    # TopMetal2 around TopVia2 (TV2.d, TM2.a, TM2.b)
     "upper_width": 2.00,
     "upper_space": 2.00,
     "spine_offset": 0.70,

@@ -228,12 +228,11 @@ def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
     count of edge units.
     """
     strap = mim["upper_width"]
-    size = mim["upper_cut_size"]
     spine_left = width + mim["spine_offset"]
     for grid_row in range(1, rows + 1):
         for grid_column in range(1, columns + 1):
             x0, y0, x1, y1 = capm_box(grid_row, grid_column)
-            _square(canvas, mim["upper_cut"], (x0 + x1) / 2, (y0 + y1) / 2, size)
+            canvas.cut(mim["upper_cut"], (x0 + x1) / 2, (y0 + y1) / 2)
         centre = (y0 + y1) / 2
         canvas.box(mim["upper"], 0, centre - strap / 2, spine_left + strap, centre + strap / 2)
 
@@ -241,9 +240,5 @@ def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
     pad_bottom = height + mim["pad_clearance"]
     spine_bottom = (capm_box(1, 1)[1] + capm_box(1, 1)[3]) / 2 - strap / 2
     canvas.box(mim["upper"], spine_left, spine_bottom, spine_left + strap, pad_bottom + pad)
-    _square(canvas, mim["upper_cut"], spine_left + strap / 2, pad_bottom + pad / 2, size)
+    canvas.cut(mim["upper_cut"], spine_left + strap / 2, pad_bottom + pad / 2)
     canvas.pin(mim["top"], top, spine_left + strap / 2 - pad / 2, pad_bottom, spine_left + strap / 2 + pad / 2, pad_bottom + pad)
-
-
-def _square(canvas, layer, x, y, size):
-    canvas.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
