@@ -33,8 +33,9 @@ def main(argv=None):
 
     converter = loop.Converter(p, n, offset=options.offset_mv * 1e-3, comparator_noise=options.noise_mv * 1e-3,
                                ktc_noise=options.ktc_mv * 1e-3)
-    found = linearity.figures(converter)
-    codes = spectrum.record(converter, np.random.default_rng(options.seed))
+    levels = linearity.transition_levels(converter)
+    found = linearity.figures(converter, levels)
+    codes = spectrum.record(converter, np.random.default_rng(options.seed), levels=levels)
     found["enob_bits"] = spectrum.analyse(codes)["enob_bits"]
     for name in ("dnl_lsb", "inl_lsb", "missing_codes", "dnl_histogram_gap_lsb", "enob_bits"):
         print(f"{name} = {found[name]:.6g}" if name != "missing_codes" else f"{name} = {found[name]}")

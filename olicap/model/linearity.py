@@ -68,13 +68,14 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def histogram_levels(converter, samples=HISTOGRAM_SAMPLES, cycles=HISTOGRAM_CYCLES):
+def histogram_levels(converter, levels=None, samples=HISTOGRAM_SAMPLES, cycles=HISTOGRAM_CYCLES):
     """Transition levels from the code histogram of a sine that overdrives the measured full
-    scale, with noise left out: T_k = C - A cos(pi CH_(k-1) / M)."""
+    scale (from levels, the converter's own transition levels when given), with noise left out:
+    T_k = C - A cos(pi CH_(k-1) / M)."""
     if math.gcd(samples, cycles) != 1:
         raise ValueError(f"{cycles} cycles in {samples} samples repeat phases")
     quiet = type(converter)(converter.p, converter.n, offset=converter.offset)
-    levels = transition_levels(quiet)
+    levels = transition_levels(quiet) if levels is None else _check_levels(levels)
     centre = (levels[0] + levels[-1]) / 2
     amplitude = OVERDRIVE * mean_lsb(levels) * CODES / 2
     phase = 2 * np.pi * ((np.arange(samples) * cycles) % samples) / samples
@@ -86,10 +87,11 @@ def histogram_levels(converter, samples=HISTOGRAM_SAMPLES, cycles=HISTOGRAM_CYCL
     return centre - amplitude * np.cos(np.pi * below / samples)
 
 
-def figures(converter):
-    """dnl_lsb, inl_lsb, missing_codes and dnl_histogram_gap_lsb of a converter."""
-    levels = transition_levels(converter)
-    from_histogram = histogram_levels(converter)
+def figures(converter, levels=None):
+    """dnl_lsb, inl_lsb, missing_codes and dnl_histogram_gap_lsb of a converter, whose
+    transition levels may be given."""
+    levels = transition_levels(converter) if levels is None else _check_levels(levels)
+    from_histogram = histogram_levels(converter, levels)
     steps = dnl(levels)
     return {
         "dnl_lsb": worst(steps),

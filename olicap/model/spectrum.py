@@ -12,12 +12,14 @@ CYCLES = 51
 LEVEL_DB = -0.5
 
 
-def record(converter, rng=None, points=POINTS, cycles=CYCLES, level_db=LEVEL_DB):
+def record(converter, rng=None, points=POINTS, cycles=CYCLES, level_db=LEVEL_DB, levels=None):
     """Codes of a sine at level_db of the measured full scale (1024 LSB of the end-point line,
-    centred between the first and last transition)."""
+    centred between the first and last transition). levels are the converter's transition
+    levels, found here when not given."""
     if math.gcd(points, cycles) != 1:
         raise ValueError(f"{cycles} cycles in {points} points is not coherent with distinct phases")
-    levels = transition_levels(converter)
+    if levels is None:
+        levels = transition_levels(converter)
     centre = (levels[0] + levels[-1]) / 2
     amplitude = 10 ** (level_db / 20) * mean_lsb(levels) * CODES / 2
     # half a sample of phase keeps samples off the sine's zero crossings, where an ideal
