@@ -77,26 +77,35 @@ def test_script_exits_non_zero_on_failure(tmp_path):
     assert done.returncode == 1 and "can't read" in done.stderr
 
 
-def test_bench_against_hand_calculation(tmp_path, built, capsys):
+# known-answer netlist, the unit's hand value and the fixture that builds the kit's declarations
+KNOWN = {"sky130": ("mim_known.spice", mim, 9.245e-15, "built"),
+         "sg13g2": ("mim_known_sg13g2.spice", cmim, 6.32e-15, "built_sg13g2")}
+
+
+@pytest.mark.parametrize("kit", KNOWN)
+def test_bench_against_hand_calculation(tmp_path, request, capsys, kit):
     """The bench deck and post script on arrays whose group capacitances are known from the model."""
-    text = decks.run_bench("mim_array.sp", [ROOT / "tests" / "cases" / "mim_known.spice"], tmp_path)
+    netlist, capacitance, unit_value, declarations = KNOWN[kit]
+    text = decks.run_bench("mim_array.sp", [ROOT / "tests" / "cases" / netlist], tmp_path, kit=kit)
     (tmp_path / "run.log").write_text(text)
 
     caps = ratio["read_caps"](text)
-    unit = mim(2, 2)
-    assert unit == pytest.approx(9.245e-15)
+    unit = capacitance(2, 2)
+    assert unit == pytest.approx(unit_value)
     for port, weight in MSB.items():
-        expected = mim(2, 4) if port == "b1" else weight * unit
+        expected = capacitance(2, 4) if port == "b1" else weight * unit
         assert caps["mim_msb"][port] == pytest.approx(expected, rel=1e-3)
-    assert caps["mim_lsb"]["split"] == pytest.approx(mim(3, 3), rel=1e-3)
+    for port, weight in LSB.items():
+        expected = capacitance(3, 3) if port == "split" else weight * unit
+        assert caps["mim_lsb"][port] == pytest.approx(expected, rel=1e-3)
 
-    ratio["main"]([str(tmp_path / "run.log"), str(built / "gds")])
+    ratio["main"]([str(tmp_path / "run.log"), str(request.getfixturevalue(declarations) / "gds")])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    mean_msb = (63 * unit + mim(2, 4)) / 64
-    mean_lsb = (7 * unit + mim(3, 3)) / 8
-    assert float(printed["error_mim_msb__b1"]) == pytest.approx(mim(2, 4) / mean_msb - 1, rel=1e-3)
+    mean_msb = (63 * unit + capacitance(2, 4)) / 64
+    mean_lsb = (7 * unit + capacitance(3, 3)) / 8
+    assert float(printed["error_mim_msb__b1"]) == pytest.approx(capacitance(2, 4) / mean_msb - 1, rel=1e-3)
     assert float(printed["error_mim_msb__b32"]) == pytest.approx(32 * unit / mean_msb - 32, rel=1e-3)
-    assert float(printed["error_mim_lsb__split"]) == pytest.approx(mim(3, 3) / mean_lsb - 1, rel=1e-3)
+    assert float(printed["error_mim_lsb__split"]) == pytest.approx(capacitance(3, 3) / mean_lsb - 1, rel=1e-3)
     assert float(printed["error_mim_lsb__b4"]) == pytest.approx(4 * unit / mean_lsb - 4, rel=1e-3)
     assert float(printed["unit_ff_mim_msb"]) == pytest.approx(mean_msb * 1e15, rel=1e-3)
 
@@ -113,34 +122,3 @@ def test_declarations_option_sets_the_folder(tmp_path, monkeypatch, capsys):
         ratio["main"](["--declarations", str(tmp_path / "none")])
     with pytest.raises(BenchError, match="once"):
         ratio["main"]([str(tmp_path / "run.log"), str(folder), "--declarations", str(folder)])
-
-
-def test_sg13g2_bench_against_hand_calculation(tmp_path, capsys):
-    """The same deck and post script on SG13G2 arrays whose group capacitances follow from cap_cmim."""
-    text = decks.run_bench("mim_array.sp", [ROOT / "tests" / "cases" / "mim_known_sg13g2.spice"], tmp_path, kit="sg13g2")
-    (tmp_path / "run.log").write_text(text)
-
-    caps = ratio["read_caps"](text)
-    unit = cmim(2, 2)
-    assert unit == pytest.approx(6.32e-15)
-    for port, weight in MSB.items():
-        expected = cmim(2, 4) if port == "b1" else weight * unit
-        assert caps["mim_msb"][port] == pytest.approx(expected, rel=1e-3)
-    for port, weight in LSB.items():
-        expected = cmim(3, 3) if port == "split" else weight * unit
-        assert caps["mim_lsb"][port] == pytest.approx(expected, rel=1e-3)
-
-    folder = tmp_path / "gds"
-    for name, groups, rows, columns in (("mim_msb", MSB, 8, 8), ("mim_lsb", LSB, 2, 4)):
-        drawn = mim_array.generate(kits.load("sg13g2"), name, [(port.upper(), weight) for port, weight in groups.items()],
-                                   rows, columns)
-        drawn.write(folder, tmp_path / "spice")
-    ratio["main"]([str(tmp_path / "run.log"), str(folder)])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    mean_msb = (63 * unit + cmim(2, 4)) / 64
-    mean_lsb = (7 * unit + cmim(3, 3)) / 8
-    assert float(printed["error_mim_msb__b1"]) == pytest.approx(cmim(2, 4) / mean_msb - 1, rel=1e-3)
-    assert float(printed["error_mim_msb__b32"]) == pytest.approx(32 * unit / mean_msb - 32, rel=1e-3)
-    assert float(printed["error_mim_lsb__split"]) == pytest.approx(cmim(3, 3) / mean_lsb - 1, rel=1e-3)
-    assert float(printed["error_mim_lsb__b4"]) == pytest.approx(4 * unit / mean_lsb - 4, rel=1e-3)
-    assert float(printed["unit_ff_mim_msb"]) == pytest.approx(mean_msb * 1e15, rel=1e-3)
