@@ -1,0 +1,52 @@
+// Settling delay: two delay lines of the kit's delay cells and the comparator clock.
+//
+// Each line is an eight-stage chain. Every stage is gated by the line's go flag, so a falling go
+// clears every stage at once, and the code chooses the stage where a rising go enters the chain,
+// so the output needs no multiplexer and code 0 still passes one delay cell. The even line
+// serves bits 8, 6, 4, 2 and 0 and the odd line bits 7, 5, 3 and 1. A line is idle for a whole
+// bit before its next turn, which flushes any edge still travelling in it.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module sar_delay (
+    input  wire       CLK_SAMPLE,
+    input  wire       start,
+    input  wire       even_go,
+    input  wire       odd_go,
+    input  wire [2:0] even_code,
+    input  wire [2:0] odd_code,
+    output wire       COMP_CLK
+);
+
+    wire [1:0] go   = {odd_go, even_go};
+    wire [5:0] code = {odd_code, even_code};
+    wire [1:0] line_out;
+
+    genvar line, stage;
+    generate
+        for (line = 0; line < 2; line = line + 1) begin : lines
+            wire [2:0] line_code = code[3 * line +: 3];
+            wire [7:0] entry     = 8'b1000_0000 >> line_code;
+            wire [7:0] tap;
+            wire [7:0] delayed;
+            wire       tail;
+
+            assign tap[0] = go[line] & entry[0];
+            for (stage = 1; stage < 8; stage = stage + 1) begin : stages
+                (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 element (.A(tap[stage - 1]), .X(delayed[stage]));
+                assign tap[stage] = go[line] & (delayed[stage] | entry[stage]);
+            end
+            assign delayed[0] = 1'b0;
+
+            (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 final_element (.A(tap[7]), .X(tail));
+            assign line_out[line] = go[line] & tail;
+        end
+    endgenerate
+
+    // The strobe falls from the pointer: a falling go clears its line's output one gate later,
+    // and the other line's output cannot rise before one delay cell has passed.
+    assign COMP_CLK = ~CLK_SAMPLE & (start | line_out[0] | line_out[1]);
+
+endmodule
+
+`default_nettype wire
