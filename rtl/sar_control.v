@@ -4,8 +4,8 @@
 // rising edge of the pointer's next position clocks the decision registers of the bit just
 // decided, so each of them is clocked once a conversion and samples the comparator well after
 // VALID, while the comparator still holds its outputs. The pointer also drives two go flags,
-// one for each of the delay lines in sar_delay, which take turns bit by bit; each line's code
-// is chosen a whole bit ahead so that it is settled before the line starts.
+// one for each of the delay lines in sar_delay, which take turns bit by bit, and each line's
+// code is settled a whole bit before the line starts.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -75,12 +75,16 @@ module sar_control (
     assign P_DOWN = above[9:1] & {9{~CLK_SAMPLE}};
     assign P_UP   = below[9:1] & ~above[9:1] & {9{~CLK_SAMPLE}};
 
-    // delay codes, held from the bit before each line's turn to the end of it
-    assign even_code = (pointer[9] | pointer[8]) ? DEL9  :
-                       (pointer[7] | pointer[6]) ? DEL87 :
-                       (pointer[5] | pointer[4]) ? DEL65 : DEL40;
-    assign odd_code  = (pointer[9] | pointer[8] | pointer[7]) ? DEL87 :
-                       (pointer[6] | pointer[5])              ? DEL65 : DEL40;
+    // Delay codes from the decided flags. Each flag rises once, at a bit where its line goes
+    // idle, so no select moves while a line starts. A select taken from the shifting pointer
+    // could glitch as one pointer bit falls and the next rises, and inject an early edge.
+    wire [9:0] decided = above | below;
+
+    assign even_code = !decided[8] ? DEL9  :
+                       !decided[6] ? DEL87 :
+                       !decided[4] ? DEL65 : DEL40;
+    assign odd_code  = !decided[7] ? DEL87 :
+                       !decided[5] ? DEL65 : DEL40;
 
     // output register; undecided bits read as 0
     always @(posedge CLK_SAMPLE) D <= above;
