@@ -4,12 +4,15 @@
 // clears every stage at once, and the code chooses the stage where a rising go enters the chain,
 // so the output needs no multiplexer and code 0 still passes one delay cell. The even line
 // serves bits 8, 6, 4, 2 and 0 and the odd line bits 7, 5, 3 and 1. A line is idle for a whole
-// bit before its next turn, which flushes any edge still travelling in it.
+// bit before its next turn, which flushes any edge still travelling in it. A line's output rises
+// only once VALID is low and then holds until its go falls, so the strobe keeps the four-phase
+// handshake with the comparator even where the cells have no delay.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module sar_delay (
     input  wire       CLK_SAMPLE,
+    input  wire       VALID,
     input  wire       start,
     input  wire       even_go,
     input  wire       odd_go,
@@ -21,6 +24,7 @@ module sar_delay (
     wire [1:0] go   = {odd_go, even_go};
     wire [5:0] code = {odd_code, even_code};
     wire [1:0] line_out;
+    wire       resolved = ~VALID;
 
     genvar line, stage;
     generate
@@ -39,12 +43,21 @@ module sar_delay (
             assign delayed[0] = 1'b0;
 
             (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 final_element (.A(tap[7]), .X(tail));
-            assign line_out[line] = go[line] & tail;
+
+            // The output feeds back on itself, so this gate is a kit cell that synthesis keeps
+            // whole instead of a loop in the RTL.
+            (* keep *) sky130_fd_sc_hd__o211a_1 handshake (
+                .A1(resolved),
+                .A2(line_out[line]),
+                .B1(go[line]),
+                .C1(tail),
+                .X (line_out[line])
+            );
         end
     endgenerate
 
-    // The strobe falls from the pointer: a falling go clears its line's output one gate later,
-    // and the other line's output cannot rise before one delay cell has passed.
+    // The strobe falls from the pointer, since a falling go clears its line's output one gate
+    // later, and it rises again from the other line only after a delay cell and VALID's fall.
     assign COMP_CLK = ~CLK_SAMPLE & (start | line_out[0] | line_out[1]);
 
 endmodule

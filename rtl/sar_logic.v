@@ -46,6 +46,7 @@ module sar_logic (
 
     sar_delay delay (
         .CLK_SAMPLE(CLK_SAMPLE),
+        .VALID     (VALID),
         .start     (start),
         .even_go   (even_go),
         .odd_go    (odd_go),
