@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install layouts rings rules signoff test clean
+.PHONY: all install layouts rings rules macro signoff test clean
 
 all: signoff
 
@@ -23,7 +23,47 @@ rings: layouts
 rules: layouts
 	@status=0; for gds in build/sg13g2/gds/*.gds; do $(PYTHON) -m olicap.checks.sg13g2_rules $$gds || status=1; done; exit $$status
 
-signoff: layouts rings rules
+# SAR logic macro: OpenROAD-flow-scripts from a clean run folder, since the flow's make does not
+# see a change to the RTL or to flow/, then the views that signoff and the benches read
+FLOW_HOME ?= /opt/orfs/flow
+PDK_ROOT ?= /opt/pdk
+MACRO_CORES ?= 2
+MACRO_RUN := build/flow/results/sky130hd/sar_logic/base
+MACRO_SOURCES := $(wildcard rtl/*.v) flow/config.mk flow/constraint.sdc $(filter-out flow/report.tcl,$(wildcard flow/*.tcl))
+KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+DELAY_CELL := sky130_fd_sc_hd__dlymetal6s2s_1
+
+macro: build/macro/sar_logic.gds build/macro/sar_logic.v build/macro/sar_logic.spice build/macro/sar_delay.v \
+	build/macro/sar_logic_report.txt
+
+$(MACRO_RUN)/6_final.gds: $(MACRO_SOURCES)
+	rm -rf build/flow
+	mkdir -p build
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow \
+		NUM_CORES=$(MACRO_CORES) > build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
+
+build/macro/sar_logic.gds: $(MACRO_RUN)/6_final.gds flow/gds_pins.py | install
+	mkdir -p build/macro
+	$(PYTHON) flow/gds_pins.py $< $@
+
+build/macro/sar_logic.v: $(MACRO_RUN)/6_final.gds
+	mkdir -p build/macro
+	cp $(MACRO_RUN)/6_final.v $@
+
+build/macro/sar_logic.spice: $(MACRO_RUN)/6_final.gds flow/spice_netlist.py
+	$(PYTHON) flow/spice_netlist.py $(MACRO_RUN)/6_final.def --rtl rtl/sar_logic.v --cell sar_logic \
+		--kit $(KIT_NETLIST) --out $@
+
+build/macro/sar_delay.v: $(MACRO_RUN)/6_final.gds flow/check_sar_delay.py flow/spice_netlist.py
+	$(PYTHON) flow/check_sar_delay.py $(MACRO_RUN)/1_2_yosys.v $(MACRO_RUN)/6_final.def --module sar_delay \
+		--instance delay --cell $(DELAY_CELL) --count 16 --out $@
+
+build/macro/sar_logic_report.txt: $(MACRO_RUN)/6_final.gds flow/report.tcl
+	mkdir -p build/macro
+	MACRO_RUN=$(MACRO_RUN) MACRO_LIB=$(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+		openroad -no_init -no_splash -exit flow/report.tcl > $@ 2>&1 || { cat $@; exit 1; }
+
+signoff: layouts rings rules macro
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install

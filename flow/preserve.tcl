@@ -1,0 +1,52 @@
+# sar_delay's cells and inner nets kept from every repair step, so that its netlist is the routed one
+
+# CTS moves the gate on CLK_SAMPLE onto its tree and fails on a kept cell, so that gate stays free.
+proc on_clock_tree { inst } {
+  foreach iterm [$inst getITerms] {
+    set net [$iterm getNet]
+    if { $net != "NULL" && [$net getName] == "CLK_SAMPLE" } {
+      return 1
+    }
+  }
+  return 0
+}
+
+# global_connect skips a kept cell, so its supplies are joined first
+source $::env(FLOW_DIR)/supplies.tcl
+
+set block [ord::get_db_block]
+set delay_master sky130_fd_sc_hd__dlymetal6s2s_1
+set delay_count 0
+set cell_count 0
+foreach inst [$block getInsts] {
+  if { ![string match "delay/*" [$inst getName]] || [on_clock_tree $inst] } {
+    continue
+  }
+  $inst setDoNotTouch 1
+  incr cell_count
+  if { [[$inst getMaster] getName] == $delay_master } {
+    incr delay_count
+  }
+}
+if { $delay_count != 16 } {
+  error "preserve: $delay_count instances of $delay_master in sar_delay, 16 expected"
+}
+
+set net_count 0
+foreach net [$block getNets] {
+  if { [$net getSigType] != "SIGNAL" || [llength [$net getBTerms]] > 0 } {
+    continue
+  }
+  set inside 1
+  foreach iterm [$net getITerms] {
+    if { ![string match "delay/*" [[$iterm getInst] getName]] } {
+      set inside 0
+      break
+    }
+  }
+  if { $inside } {
+    $net setDoNotTouch 1
+    incr net_count
+  }
+}
+puts "preserve: $cell_count cells of sar_delay, $delay_count of them delay cells, and $net_count nets set dont_touch"
