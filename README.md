@@ -8,7 +8,7 @@ source at each build, and every block is judged by `signoff`.
 
 On a fresh machine, from the repository's root:
 
-    make          # builds every layout and netlist from source and signs off what exists
+    make          # builds every layout, netlist and the logic macro from source and signs off what exists
     make test     # the project's tests
 
 Both install the Python packages in `pyproject.toml` first. The plan names klayout, gdstk, numpy,
@@ -16,8 +16,10 @@ scipy, jinja2 and pytest, and PyPI serves them all. The project installs only th
 imports, which today are klayout, numpy and pytest; the others are added with the first code that
 imports them.
 
-The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen and KLayout,
-with the sky130A and ihp-sg13g2 process kits under `$PDK_ROOT`. The SG13G2 transistors are the
+The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen, KLayout, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd platform), Icarus Verilog and,
+for the mixed-signal bench of the logic, Verilator, with the sky130A and ihp-sg13g2 process kits
+under `$PDK_ROOT`. The SG13G2 transistors are the
 kit's SG13_dev PCells, which the build loads from ihp-sg13g2's libs.tech/klayout/python. `signoff` is the project's sign-off. Its last
 line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that
 failed is listed in `signoff/pending`, which holds every part of the specification that is not
@@ -34,6 +36,7 @@ met or not built yet.
 | pair_cc_n, pair_cc_p | SKY130, SG13G2 | common-centroid pairs, two rows crossed, in a guard ring |
 | mirror_n | SKY130, SG13G2 | cascoded NMOS current mirror with a ratio parameter (drawn at 1:2), in a guard ring |
 | nfet_3f, pfet_4f | SKY130, SG13G2 | one transistor (3 fingers, 4 fingers) with its body tied by a guard ring, for LVS of the row drawing alone |
+| sar_logic | SKY130 (sky130_fd_sc_hd) | the SAR logic of the ADC: rtl/ synthesised and placed and routed into a 101.2 um by 38.1 um macro, signed off in signoff/sar_adc.toml |
 
 On SKY130 the unit is a 2.0 um by 2.0 um `sky130_fd_pr__cap_mim_m3_1`, and on SG13G2 a 2.0 um by
 2.0 um `cap_cmim`. The array generator takes any list of integer weights and a grid, and the unit
@@ -47,7 +50,9 @@ built into build/sg13g2/ and signed off in signoff/prims_sg13g2.toml.
 | `make layouts` | writes build/gds/CELL.gds, its ring declaration CELL.json and build/spice/CELL.spice, and the same for SG13G2 under build/sg13g2/ |
 | `make rings` | `python3 -m olicap.checks.rings` on every cell of both kits, the guard and dummy ring check |
 | `make rules` | `python3 -m olicap.checks.sg13g2_rules FILE.gds` on every SG13G2 cell: LU.b and the spaces beside wide metal lines |
+| `make macro` | synthesises and places and routes rtl/ with flow/config.mk into build/macro/: the GDS with the kit cells, the routed netlist, its SPICE schematic and sar_delay's gate-level netlist |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
+| `python3 -m olicap.checks.sar_sequence RECORD` | the every-code check of a record of the logic's switching against the MCS model |
 | `python3 -m olicap.model --weights FILE.json` | DNL, INL, missing codes, the sine-histogram cross-check and ENOB of the behavioural SAR loop for a set of DAC capacitances (`--ideal` for binary ones) |
 | `python3 benches/dac_weights.py LOG NETLISTS OUT.json` | such a file from a mim_array run and the extracted arrays |
 | `python3 -m olicap.model.yield_study` | the linearity yield under unit mismatch for both SKY130 mismatch models, written to doc/linearity_yield.rst |
