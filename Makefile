@@ -33,8 +33,13 @@ MACRO_SOURCES := $(wildcard rtl/*.v) flow/config.mk flow/constraint.sdc $(filter
 KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 DELAY_CELL := sky130_fd_sc_hd__dlymetal6s2s_1
 
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATESIM_SOURCES := flow/gatesim.py tests/cases/sar_logic/bench.py tests/cases/sar_logic/tb_sar_logic.sv \
+	tests/cases/sar_logic/dlymetal6s2s_inertial.v olicap/checks/sar_sequence.py olicap/model/mcs.py \
+	$(KIT_VERILOG)/sky130_fd_sc_hd.v $(KIT_VERILOG)/primitives.v
+
 macro: build/macro/sar_logic.gds build/macro/sar_logic.v build/macro/sar_logic.spice build/macro/sar_delay.v \
-	build/macro/sar_logic_report.txt
+	build/macro/sar_logic_report.txt build/macro/sar_logic_gatesim.txt
 
 $(MACRO_RUN)/6_final.gds: $(MACRO_SOURCES)
 	rm -rf build/flow
@@ -57,6 +62,10 @@ build/macro/sar_logic.spice: $(MACRO_RUN)/6_final.gds flow/spice_netlist.py
 build/macro/sar_delay.v: $(MACRO_RUN)/6_final.gds flow/check_sar_delay.py flow/spice_netlist.py
 	$(PYTHON) flow/check_sar_delay.py $(MACRO_RUN)/1_2_yosys.v $(MACRO_RUN)/6_final.def --module sar_delay \
 		--instance delay --cell $(DELAY_CELL) --count 16 --out $@
+
+# every code, cut conversions and late decisions on the routed netlist, at 50 ps a kit cell
+build/macro/sar_logic_gatesim.txt: build/macro/sar_logic.v $(GATESIM_SOURCES) | install
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/gatesim.py $< --work build/gatesim --out $@
 
 build/macro/sar_logic_report.txt: $(MACRO_RUN)/6_final.gds flow/report.tcl
 	mkdir -p build/macro

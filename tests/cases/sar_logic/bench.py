@@ -55,13 +55,33 @@ def kit_verilog():
     return kit / "libs.ref" / "sky130_fd_sc_hd" / "verilog" / "sky130_fd_sc_hd.v"
 
 
+GATES = ("buf", "not", "and", "or", "nand", "nor", "xor", "xnor")
+
+
+def with_unit_delay(model, cell):
+    """The model with the kit's UNIT_DELAY on the gate that drives each output. The kit puts it on
+    its flip-flops only, so the latch and every gate would switch in zero time."""
+    if "`UNIT_DELAY" in model:
+        return model
+    for name in re.findall(r"^\s*output\s+(\w+)\s*;", model, re.M):
+        if re.search(rf"^\s*(pullup|pulldown)\s+\w+\s*\(\s*{name}\s*\)", model, re.M):
+            continue
+        model, count = re.subn(rf"^(\s*(?:{'|'.join(GATES)}))(\s+\w+\s*\(\s*{name}\s*,)",
+                               r"\1 `UNIT_DELAY\2", model, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"{cell}: {count} gates drive output {name}, not one")
+    return model
+
+
 def kit_models(sources, path):
     """Writes the kit's functional models of the cells that the sources instantiate, all but the
-    delay cell, which the bench models itself. Returns the path, or None when there are none."""
+    delay cell, which the bench models itself, and the primitives they use. Returns the path, or
+    None when there are none."""
     cells = set()
     for source in sources:
         text = pathlib.Path(source).read_text()
         cells |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s+(?:#\s*\(.*?\)\s*)?\w+\s*\(", text))
+        cells |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s+\\\S+\s*\(", text))
     cells.discard(DELAY_CELL)
     if not cells:
         return None
@@ -73,9 +93,26 @@ def kit_models(sources, path):
         match = re.search(rf"`ifndef {guard}\n(.*?)`endif\s*// {guard}", text, re.S)
         if not match:
             raise RuntimeError(f"no functional model of {cell} in {kit_verilog()}")
-        models.append(match.group(1))
+        models.append(with_unit_delay(match.group(1), cell))
+
+    # user-defined primitives of the flip-flops, latches and muxes
+    used = sorted(set(re.findall(r"^\s*(sky130_fd_sc_hd__udp_\S+)", "".join(models), re.M)))
+    if used:
+        library = (kit_verilog().parent / "primitives.v").read_text()
+        primitives = ["`timescale 1ns / 1ps\n"]
+        for name in used:
+            match = re.search(rf"^primitive {re.escape(name)} \(.*?^endprimitive\b", library, re.S | re.M)
+            if not match:
+                raise RuntimeError(f"no primitive {name} in {kit_verilog().parent / 'primitives.v'}")
+            primitives.append(match.group(0) + "\n\n")
+        models = primitives + models
     path.write_text("".join(models))
     return path
+
+
+def unit_delay_define(unit_delay_ps):
+    """The compiler's define of the kit's UNIT_DELAY, in the kit's unit of 1 ns."""
+    return f"-DUNIT_DELAY=#{unit_delay_ps / 1000}" if unit_delay_ps else "-DUNIT_DELAY="
 
 
 def plan_text(conversions):
@@ -101,10 +138,11 @@ class Run:
         return [conversion.code for conversion in self.conversions if conversion.recorded]
 
 
-def run(folder, conversions, flavour="inertial", sources=None, power_up=None, power_up_ps=20000):
+def run(folder, conversions, flavour="inertial", sources=None, power_up=None, power_up_ps=20000, unit_delay_ps=0):
     """Compiles and runs the bench in folder. power_up gives the registers' state as plusargs
-    for the RTL (pointer, above, below, code, flags), and sources replaces the RTL."""
-    folder = pathlib.Path(folder)
+    for the RTL (pointer, above, below, code, flags), sources replaces the RTL, and unit_delay_ps
+    is the delay of every kit cell but the delay cell."""
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = list(RTL if sources is None else sources)
     files = [BENCH, DELAY_MODELS[flavour], *sources]
@@ -119,7 +157,8 @@ def run(folder, conversions, flavour="inertial", sources=None, power_up=None, po
     plan = folder / "plan.txt"
     plan.write_text(plan_text(conversions))
     program = folder / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *tops, *map(str, files)],
+    compiled = subprocess.run(["iverilog", "-g2012", unit_delay_define(unit_delay_ps), "-o", str(program), *tops,
+                               *map(str, files)],
                               capture_output=True, text=True, timeout=HANG_SECONDS)
     if compiled.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
@@ -241,10 +280,11 @@ def invariant_problems(trace, settle_ps=0):
     return problems
 
 
-def unknown_problems(trace, strict_done=True):
+def unknown_problems(trace, strict_done=True, settle_ps=0):
     """X or Z on an output after the first rising edge of CLK_SAMPLE, but on D only after the
     second, which registers the first conversion. Without strict_done, DONE is also let off
-    until the first falling edge."""
+    until the first falling edge. settle_ps lets every output off for that much longer, which a
+    netlist with delays needs."""
     rises, falls = trace.phases()
     if len(rises) < 2 or not falls:
         return ["fewer than two rising edges of CLK_SAMPLE"]
@@ -253,8 +293,9 @@ def unknown_problems(trace, strict_done=True):
     if not strict_done:
         start["DONE"] = falls[0]
     problems = []
-    for time, row in zip(trace.times, trace.rows):
+    for position, (time, row) in enumerate(zip(trace.times, trace.rows)):
+        ends = trace.times[position + 1] if position + 1 < len(trace.times) else None
         for name in OUTPUTS:
-            if time >= start[name] and unknown(row[name]):
+            if (ends is None or ends > start[name] + settle_ps) and unknown(row[name]):
                 problems.append(f"{time} ps: {name} is {row[name]}")
     return problems

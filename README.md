@@ -50,7 +50,7 @@ built into build/sg13g2/ and signed off in signoff/prims_sg13g2.toml.
 | `make layouts` | writes build/gds/CELL.gds, its ring declaration CELL.json and build/spice/CELL.spice, and the same for SG13G2 under build/sg13g2/ |
 | `make rings` | `python3 -m olicap.checks.rings` on every cell of both kits, the guard and dummy ring check |
 | `make rules` | `python3 -m olicap.checks.sg13g2_rules FILE.gds` on every SG13G2 cell: LU.b and the spaces beside wide metal lines |
-| `make macro` | synthesises and places and routes rtl/ with flow/config.mk into build/macro/: the GDS with the kit cells, the routed netlist, its SPICE schematic and sar_delay's gate-level netlist |
+| `make macro` | synthesises and places and routes rtl/ with flow/config.mk into build/macro/: the GDS with the kit cells, the routed netlist, its SPICE schematic and sar_delay's gate-level netlist, then runs the routed netlist through the every-code check in Icarus (flow/gatesim.py) |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `python3 -m olicap.checks.sar_sequence RECORD` | the every-code check of a record of the logic's switching against the MCS model |
 | `python3 -m olicap.model --weights FILE.json` | DNL, INL, missing codes, the sine-histogram cross-check and ENOB of the behavioural SAR loop for a set of DAC capacitances (`--ideal` for binary ones) |
