@@ -31,11 +31,11 @@ MACRO_CORES ?= 2
 MACRO_RUN := build/flow/results/sky130hd/sar_logic/base
 MACRO_SOURCES := $(wildcard rtl/*.v) flow/config.mk flow/constraint.sdc $(filter-out flow/report.tcl,$(wildcard flow/*.tcl))
 KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-DELAY_CELL := sky130_fd_sc_hd__dlymetal6s2s_1
+DELAY_CELLS := --cell sky130_fd_sc_hd__dlygate4sd1_1 --count 14 --cell sky130_fd_sc_hd__dlymetal6s2s_1 --count 2
 
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATESIM_SOURCES := flow/gatesim.py tests/cases/sar_logic/bench.py tests/cases/sar_logic/tb_sar_logic.sv \
-	tests/cases/sar_logic/dlymetal6s2s_inertial.v olicap/checks/sar_sequence.py olicap/model/mcs.py \
+	tests/cases/sar_logic/delay_cells_inertial.v olicap/checks/sar_sequence.py olicap/model/mcs.py \
 	$(KIT_VERILOG)/sky130_fd_sc_hd.v $(KIT_VERILOG)/primitives.v
 
 macro: build/macro/sar_logic.gds build/macro/sar_logic.v build/macro/sar_logic.spice build/macro/sar_delay.v \
@@ -61,7 +61,7 @@ build/macro/sar_logic.spice: $(MACRO_RUN)/6_final.gds flow/spice_netlist.py
 
 build/macro/sar_delay.v: $(MACRO_RUN)/6_final.gds flow/check_sar_delay.py flow/spice_netlist.py
 	$(PYTHON) flow/check_sar_delay.py $(MACRO_RUN)/1_2_yosys.v $(MACRO_RUN)/6_final.def --module sar_delay \
-		--instance delay --cell $(DELAY_CELL) --count 16 --out $@
+		--instance delay $(DELAY_CELLS) --out $@
 
 # every code, cut conversions and late decisions on the routed netlist, at 50 ps a kit cell
 build/macro/sar_logic_gatesim.txt: build/macro/sar_logic.v $(GATESIM_SOURCES) | install

@@ -41,7 +41,7 @@ def read_module(path, module):
     return found.group(0), ports, instances
 
 
-def compare(ports, instances, components, nets, prefix, cell, count):
+def compare(ports, instances, components, nets, prefix, kept):
     """Every difference between the synthesised module and the routed macro."""
     problems = []
     for name, (master, _) in sorted(instances.items()):
@@ -63,12 +63,13 @@ def compare(ports, instances, components, nets, prefix, cell, count):
             lost = sorted(f"{inst} {pin}" for inst, pin in synthesised - routed)
             problems.append(f"net {net}: added {added}, lost {lost}")
 
-    placed = sorted(name for name, master in components.items() if master == cell)
-    if len(placed) != count:
-        problems.append(f"{len(placed)} instances of {cell}, {count} expected")
-    outside = [name for name in placed if not name.startswith(f"{prefix}/")]
-    if outside:
-        problems.append(f"{cell} outside {prefix}: {outside}")
+    for cell, count in kept:
+        placed = sorted(name for name, master in components.items() if master == cell)
+        if len(placed) != count:
+            problems.append(f"{len(placed)} instances of {cell}, {count} expected")
+        outside = [name for name in placed if not name.startswith(f"{prefix}/")]
+        if outside:
+            problems.append(f"{cell} outside {prefix}: {outside}")
     return problems, len(inner)
 
 
@@ -78,14 +79,17 @@ def main(argv=None):
     parser.add_argument("def_file", help="routed DEF of the macro")
     parser.add_argument("--module", required=True)
     parser.add_argument("--instance", required=True, help="the module's instance name in the macro")
-    parser.add_argument("--cell", required=True, help="the kept cell, counted across the macro")
-    parser.add_argument("--count", type=int, required=True)
+    parser.add_argument("--cell", required=True, action="append", help="a kept cell, counted across the macro")
+    parser.add_argument("--count", type=int, required=True, action="append", help="its count, one for each --cell")
     parser.add_argument("--out", required=True, help="the module's netlist, written when it passes")
     args = parser.parse_args(argv)
+    if len(args.cell) != len(args.count):
+        parser.error("give one --count for each --cell")
+    kept = list(zip(args.cell, args.count))
     try:
         text, ports, instances = read_module(args.verilog, args.module)
         components, _, nets = read_def(args.def_file)
-        problems, inner = compare(ports, instances, components, nets, args.instance, args.cell, args.count)
+        problems, inner = compare(ports, instances, components, nets, args.instance, kept)
     except (NetlistError, OSError) as error:
         print(f"check_sar_delay: FAIL: {error}", file=sys.stderr)
         return 1
@@ -96,8 +100,9 @@ def main(argv=None):
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(f"// {args.module} as synthesised and routed; written by flow/check_sar_delay.py\n"
                               f"{text}\n")
+    counts = ", ".join(f"{count} {cell}" for cell, count in kept)
     print(f"check_sar_delay: PASS: {len(instances)} cells and {inner} inner nets of {args.module} as synthesised, "
-          f"{args.count} {args.cell}")
+          f"{counts}")
     return 0
 
 

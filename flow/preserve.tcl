@@ -15,8 +15,8 @@ proc on_clock_tree { inst } {
 source $::env(FLOW_DIR)/supplies.tcl
 
 set block [ord::get_db_block]
-set delay_master sky130_fd_sc_hd__dlymetal6s2s_1
-set delay_count 0
+array set delay_expected {sky130_fd_sc_hd__dlygate4sd1_1 14 sky130_fd_sc_hd__dlymetal6s2s_1 2}
+array set delay_count {sky130_fd_sc_hd__dlygate4sd1_1 0 sky130_fd_sc_hd__dlymetal6s2s_1 0}
 set cell_count 0
 foreach inst [$block getInsts] {
   if { ![string match "delay/*" [$inst getName]] || [on_clock_tree $inst] } {
@@ -24,12 +24,15 @@ foreach inst [$block getInsts] {
   }
   $inst setDoNotTouch 1
   incr cell_count
-  if { [[$inst getMaster] getName] == $delay_master } {
-    incr delay_count
+  set master [[$inst getMaster] getName]
+  if { [info exists delay_count($master)] } {
+    incr delay_count($master)
   }
 }
-if { $delay_count != 16 } {
-  error "preserve: $delay_count instances of $delay_master in sar_delay, 16 expected"
+foreach master [array names delay_expected] {
+  if { $delay_count($master) != $delay_expected($master) } {
+    error "preserve: $delay_count($master) instances of $master in sar_delay, $delay_expected($master) expected"
+  }
 }
 
 set net_count 0
@@ -49,4 +52,5 @@ foreach net [$block getNets] {
     incr net_count
   }
 }
-puts "preserve: $cell_count cells of sar_delay, $delay_count of them delay cells, and $net_count nets set dont_touch"
+set delay_total [expr {$delay_count(sky130_fd_sc_hd__dlygate4sd1_1) + $delay_count(sky130_fd_sc_hd__dlymetal6s2s_1)}]
+puts "preserve: $cell_count cells of sar_delay, $delay_total of them delay cells, and $net_count nets set dont_touch"

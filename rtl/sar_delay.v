@@ -2,7 +2,9 @@
 //
 // Each line is an eight-stage chain. Every stage is gated by the line's go flag, so a falling go
 // clears every stage at once, and the code chooses the stage where a rising go enters the chain,
-// so the output needs no multiplexer and code 0 still passes one delay cell. The even line
+// so the output needs no multiplexer and code 0 still passes one delay cell. The seven code stages
+// are dlygate4sd1 cells, about a third of the energy of a dlymetal6s2s for each ns of delay, and
+// the one cell that every code passes is a dlymetal6s2s, to keep the fixed part of the loop short. The even line
 // serves bits 8, 6, 4, 2 and 0 and the odd line bits 7, 5, 3 and 1. A line is idle for a whole
 // bit before its next turn, which flushes any edge still travelling in it. A line's output rises
 // only once VALID is low and then holds until its go falls, so the strobe keeps the four-phase
@@ -37,7 +39,7 @@ module sar_delay (
 
             assign tap[0] = go[line] & entry[0];
             for (stage = 1; stage < 8; stage = stage + 1) begin : stages
-                (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 element (.A(tap[stage - 1]), .X(delayed[stage]));
+                (* keep *) sky130_fd_sc_hd__dlygate4sd1_1 element (.A(tap[stage - 1]), .X(delayed[stage]));
                 assign tap[stage] = go[line] & (delayed[stage] | entry[stage]);
             end
             assign delayed[0] = 1'b0;

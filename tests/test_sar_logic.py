@@ -394,7 +394,7 @@ def test_garbled_trace_fails(trace_file):
 def test_kit_models_for_the_rtl(tmp_path):
     text = bench.kit_models(bench.RTL, tmp_path / "cells.v").read_text()
     assert "module sky130_fd_sc_hd__o211a_1 " in text
-    assert bench.DELAY_CELL not in text
+    assert not any(cell in text for cell in bench.DELAY_CELLS)
 
 
 def test_kit_model_missing_fails(tmp_path):

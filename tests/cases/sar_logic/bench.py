@@ -13,10 +13,10 @@ ROOT = HERE.parents[2]
 RTL = [ROOT / "rtl" / name for name in ("sar_logic.v", "sar_control.v", "sar_delay.v")]
 BENCH = HERE / "tb_sar_logic.sv"
 POWER_UP = HERE / "power_up.sv"
-DELAY_CELL = "sky130_fd_sc_hd__dlymetal6s2s_1"
+DELAY_CELLS = {"sky130_fd_sc_hd__dlygate4sd1_1", "sky130_fd_sc_hd__dlymetal6s2s_1"}
 DELAY_MODELS = {
-    "inertial": HERE / "dlymetal6s2s_inertial.v",
-    "transport": HERE / "dlymetal6s2s_transport.v",
+    "inertial": HERE / "delay_cells_inertial.v",
+    "transport": HERE / "delay_cells_transport.v",
 }
 
 SIGNALS = ("CLK_SAMPLE", "COMP_CLK", "VALID", "COMP_P", "COMP_N", "P_UP", "P_DOWN", "D", "DONE")
@@ -75,14 +75,14 @@ def with_unit_delay(model, cell):
 
 def kit_models(sources, path):
     """Writes the kit's functional models of the cells that the sources instantiate, all but the
-    delay cell, which the bench models itself, and the primitives they use. Returns the path, or
+    delay cells, which the bench models itself, and the primitives they use. Returns the path, or
     None when there are none."""
     cells = set()
     for source in sources:
         text = pathlib.Path(source).read_text()
         cells |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s+(?:#\s*\(.*?\)\s*)?\w+\s*\(", text))
         cells |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s+\\\S+\s*\(", text))
-    cells.discard(DELAY_CELL)
+    cells -= DELAY_CELLS
     if not cells:
         return None
 
