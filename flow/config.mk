@@ -35,5 +35,7 @@ export OR_SEED = 1
 
 # A tree on CLK_SAMPLE alone. VALID drives the pointer straight from the port, since a tree would
 # add its delay to every bit of the loop; without -clk_nets CTS also follows VALID through the
-# delay lines' handshake gates and CLK_SAMPLE through the DAC control gates.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -clk_nets CLK_SAMPLE
+# delay lines' handshake gates and CLK_SAMPLE through the DAC control gates. CLK_SAMPLE runs at
+# 20 MHz into a dozen clock pins, so the tree is made of small clock buffers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -clk_nets CLK_SAMPLE \
+	-buf_list "sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4"

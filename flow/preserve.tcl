@@ -1,10 +1,31 @@
 # sar_delay's cells and inner nets kept from every repair step, so that its netlist is the routed one
 
-# CTS moves the gate on CLK_SAMPLE onto its tree and fails on a kept cell, so that gate stays free.
+# CTS moves the gates on CLK_SAMPLE onto its tree, and its clock-inverter repair moves the gates
+# behind buffers and inverters of CLK_SAMPLE, and both fail on a kept cell, so those gates stay
+# free.
+proc clock_input { net } {
+  if { [$net getName] == "CLK_SAMPLE" } {
+    return 1
+  }
+  foreach iterm [$net getITerms] {
+    if { ![$iterm isOutputSignal] || ![string match "*_fd_sc_hd__*inv*" [[[$iterm getInst] getMaster] getName]]
+         && ![string match "*_fd_sc_hd__*buf*" [[[$iterm getInst] getMaster] getName]] } {
+      continue
+    }
+    foreach input [[$iterm getInst] getITerms] {
+      set driver [$input getNet]
+      if { [$input isInputSignal] && $driver != "NULL" && [clock_input $driver] } {
+        return 1
+      }
+    }
+  }
+  return 0
+}
+
 proc on_clock_tree { inst } {
   foreach iterm [$inst getITerms] {
     set net [$iterm getNet]
-    if { $net != "NULL" && [$net getName] == "CLK_SAMPLE" } {
+    if { [$iterm isInputSignal] && $net != "NULL" && [clock_input $net] } {
       return 1
     }
   }
@@ -37,7 +58,7 @@ foreach master [array names delay_expected] {
 
 set net_count 0
 foreach net [$block getNets] {
-  if { [$net getSigType] != "SIGNAL" || [llength [$net getBTerms]] > 0 } {
+  if { [$net getSigType] != "SIGNAL" || [llength [$net getBTerms]] > 0 || [clock_input $net] } {
     continue
   }
   set inside 1

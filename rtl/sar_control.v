@@ -18,6 +18,7 @@ module sar_control (
     input  wire [2:0] DEL87,
     input  wire [2:0] DEL65,
     input  wire [2:0] DEL40,
+    output wire       converting,
     output wire       start,
     output reg        even_go,
     output reg        odd_go,
@@ -51,10 +52,20 @@ module sar_control (
 
     assign start = pointer[9];
 
+    // The clock tree on CLK_SAMPLE may clone this inverter, so it sits here rather than in
+    // sar_delay, whose cells are kept as synthesised.
+    assign converting = ~CLK_SAMPLE;
+
     // decisions, both outputs of the comparator
     wire [9:0] taken = {pointer[8:0], finished};
     reg  [9:0] above;
     reg  [9:0] below;
+    wire [9:0] decided = above | below;
+
+    // A register sees the comparator only from the decision before its own until its own is
+    // stored, so the others' master latches stay still while COMP_P and COMP_N toggle on every
+    // bit. The window closes from the register's own output, a clock-to-output after its clock.
+    wire [9:0] window = {1'b1, decided[9:1]} & ~decided;
 
     genvar bit_index;
     generate
@@ -64,8 +75,8 @@ module sar_control (
                     above[bit_index] <= 1'b0;
                     below[bit_index] <= 1'b0;
                 end else begin
-                    above[bit_index] <= COMP_P;
-                    below[bit_index] <= COMP_N;
+                    above[bit_index] <= COMP_P & window[bit_index];
+                    below[bit_index] <= COMP_N & window[bit_index];
                 end
             end
         end
@@ -78,8 +89,6 @@ module sar_control (
     // Delay codes from the decided flags. Each flag rises once, at a bit where its line goes
     // idle, so no select moves while a line starts. A select taken from the shifting pointer
     // could glitch as one pointer bit falls and the next rises, and inject an early edge.
-    wire [9:0] decided = above | below;
-
     assign even_code = !decided[8] ? DEL9  :
                        !decided[6] ? DEL87 :
                        !decided[4] ? DEL65 : DEL40;

@@ -13,7 +13,7 @@
 `default_nettype none
 
 module sar_delay (
-    input  wire       CLK_SAMPLE,
+    input  wire       converting,
     input  wire       VALID,
     input  wire       start,
     input  wire       even_go,
@@ -60,7 +60,15 @@ module sar_delay (
 
     // The strobe falls from the pointer, since a falling go clears its line's output one gate
     // later, and it rises again from the other line only after a delay cell and VALID's fall.
-    assign COMP_CLK = ~CLK_SAMPLE & (start | line_out[0] | line_out[1]);
+    // One kept gate of drive 4 makes it, since both edges of the loop pass through it into the
+    // comparator's clock wire.
+    (* keep *) sky130_fd_sc_hd__o31a_4 strobe (
+        .A1(start),
+        .A2(line_out[0]),
+        .A3(line_out[1]),
+        .B1(converting),
+        .X (COMP_CLK)
+    );
 
 endmodule
 

@@ -20,6 +20,7 @@ module sar_logic (
 
     localparam CROSSED = 3;
 
+    wire       converting;
     wire       start;
     wire       even_go;
     wire       odd_go;
@@ -37,6 +38,7 @@ module sar_logic (
         .DEL87     (DEL87),
         .DEL65     (DEL65),
         .DEL40     (DEL40),
+        .converting(converting),
         .start     (start),
         .even_go   (even_go),
         .odd_go    (odd_go),
@@ -49,7 +51,7 @@ module sar_logic (
     );
 
     sar_delay delay (
-        .CLK_SAMPLE(CLK_SAMPLE),
+        .converting(converting),
         .VALID     (VALID),
         .start     (start),
         .even_go   (even_go),
