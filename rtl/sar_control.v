@@ -58,8 +58,8 @@ module sar_control (
 
     // decisions, both outputs of the comparator
     wire [9:0] taken = {pointer[8:0], finished};
-    reg  [9:0] above;
-    reg  [9:0] below;
+    wire [9:0] above;
+    wire [9:0] below;
     wire [9:0] decided = above | below;
 
     // A register sees the comparator only from the decision before its own until its own is
@@ -70,15 +70,21 @@ module sar_control (
     genvar bit_index;
     generate
         for (bit_index = 0; bit_index < 10; bit_index = bit_index + 1) begin : decision
+            reg high;
+            reg low;
+
             always @(posedge taken[bit_index] or posedge CLK_SAMPLE) begin
                 if (CLK_SAMPLE) begin
-                    above[bit_index] <= 1'b0;
-                    below[bit_index] <= 1'b0;
+                    high <= 1'b0;
+                    low  <= 1'b0;
                 end else begin
-                    above[bit_index] <= COMP_P & window[bit_index];
-                    below[bit_index] <= COMP_N & window[bit_index];
+                    high <= COMP_P & window[bit_index];
+                    low  <= COMP_N & window[bit_index];
                 end
             end
+
+            assign above[bit_index] = high;
+            assign below[bit_index] = low;
         end
     endgenerate
 
@@ -100,7 +106,9 @@ module sar_control (
 
     // DONE stays high through tracking and falls when the next conversion starts
     reg held;
+    /* verilator lint_off LATCH */
     always @* if (!CLK_SAMPLE) held = finished;
+    /* verilator lint_on LATCH */
     assign DONE = finished | held;
 
 endmodule
