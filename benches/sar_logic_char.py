@@ -135,11 +135,11 @@ def decision_probes(text):
     'taken': ...}, the last being each bit's clock, the pointer's next position or finished."""
     found = {"above": {}, "below": {}, "taken": {}}
     nodes = set(re.findall(r"[A-Za-z0-9_]+", text))
-    for name in ("above", "below"):
+    for name, register in (("above", "high"), ("below", "low")):
         for node in nodes:
-            match = re.fullmatch(rf"(?i)(?:\w*_)?{name}_(\d)", node)
+            match = re.fullmatch(rf"(?i)(?:\w*_)?(?:{name}_(\d)|decision_(\d)__{register})", node)
             if match:
-                found[name][int(match[1])] = f"xlogic.{node}".lower()
+                found[name][int(match[1] or match[2])] = f"xlogic.{node}".lower()
     for node in nodes:
         pointer = re.fullmatch(r"(?i)(?:\w*_)?pointer_(\d)", node)
         if pointer and int(pointer[1]) < 9:
@@ -153,7 +153,7 @@ def decision_probes(text):
 # output net of a kit cell in our gate-level netlist.
 GROUPS = [
     ("pointer", r"x?control_(pointer_\d|even_go|odd_go|finished|start)\w*"),
-    ("decisions", r"x?control_(above|below)_\d\w*"),
+    ("decisions", r"x?control_((above|below)_\d|decision_\d__(high|low|high_gate|low_gate))\w*"),
     ("output", r"x?control_d_\d\w*|d_\d"),
     ("delay", r"x?delay_\w*|lines_\w*|comp_clk"),
     ("clock_tree", r"xclkbuf_\w*"),

@@ -65,21 +65,28 @@ module sar_control (
     // A register sees the comparator only from the decision before its own until its own is
     // stored, so the others' master latches stay still while COMP_P and COMP_N toggle on every
     // bit. The window closes from the register's own output, a clock-to-output after its clock.
+    // The gate is a kept and2 with the comparator on its fast input, because the data must reach
+    // the register before the pointer's clock-to-output, and synthesis folded it into a nor4.
     wire [9:0] window = {1'b1, decided[9:1]} & ~decided;
 
     genvar bit_index;
     generate
         for (bit_index = 0; bit_index < 10; bit_index = bit_index + 1) begin : decision
-            reg high;
-            reg low;
+            wire high_data;
+            wire low_data;
+            reg  high;
+            reg  low;
+
+            (* keep *) sky130_fd_sc_hd__and2_1 high_gate (.A(COMP_P), .B(window[bit_index]), .X(high_data));
+            (* keep *) sky130_fd_sc_hd__and2_1 low_gate (.A(COMP_N), .B(window[bit_index]), .X(low_data));
 
             always @(posedge taken[bit_index] or posedge CLK_SAMPLE) begin
                 if (CLK_SAMPLE) begin
                     high <= 1'b0;
                     low  <= 1'b0;
                 end else begin
-                    high <= COMP_P & window[bit_index];
-                    low  <= COMP_N & window[bit_index];
+                    high <= high_data;
+                    low  <= low_data;
                 end
             end
 
