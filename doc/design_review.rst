@@ -4,8 +4,9 @@ Design review
 Each finding of the review of the plan has a row here, with the case that fails, how much it
 matters, what the design does about it, and the test or run that holds it. "Later step" names the
 part of the plan's order of work that will add the test, and until then the part is on
-``signoff/pending``. Rows R10 to R12 come from a second reading of the plan. Nothing was simulated
-for them, since the blocks they concern are not built yet.
+``signoff/pending``. Rows R10 to R12 come from a second reading of the plan, and R13 to R16 from a
+review of the block interfaces. The SAR logic step covers R5, R13, R14 and R16 and its own part of
+R7 and R11.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,11 @@ for them, since the blocks they concern are not built yet.
      - medium
      - The rising edge of CLK_SAMPLE registers the code whether or not the tenth decision came.
        R11 shows that the duty-cycle bound itself is still loose.
-     - Later step: the SAR logic (a conversion cut short at every bit, in Icarus).
+     - ``tests/test_sar_logic.py::test_cut_conversion`` cuts the RTL's conversion after every
+       number of decisions from 0 to 9 and checks the decided bits with zeros below them on D,
+       DONE low and every capacitor back at VCM, and ``test_conversion_after_cut`` the next
+       conversion. ``make macro`` runs the same cuts on the routed netlist (``flow/gatesim.py``).
+       The conversion bench at the datasheet's low time: the core and tile.
    * - R6
      - The DEL9 fault passes unless an input sits just below code 768 or just above code 256.
      - medium
@@ -68,7 +73,9 @@ for them, since the blocks they concern are not built yet.
        model has no settling delay.
      - medium
      - The logic is split into sar_control (d_cosim) and sar_delay (gate level, transistors).
-     - Later step: the mixed-signal record, row enob_record_gap.
+     - The logic is two modules, and ``benches/sar_logic_char.py --netlist cosim`` converts with
+       sar_control as a d_cosim model beside sar_delay at transistor level (doc/sar_logic.rst).
+       The record itself and row enob_record_gap: the mixed-signal record step.
    * - R8
      - A parasitic Cp on the LSB top plate breaks the one-eighth weights: 0.6 C gives 0.49 LSB DNL
        and 0.96 LSB INL (0.964 by the closed form).
@@ -106,8 +113,11 @@ for them, since the blocks they concern are not built yet.
      - The datasheet and port table give a minimum low time of CLK_SAMPLE: the slowest tenth
        decision at ss plus the output register's setup time, measured on the tile. The
        conversion bench runs at that low time, not at a quarter-period high time.
-     - Later step: the SAR logic, the core and tile, and the datasheet. Until then under
-       ``sar_adc:*`` and ``olicap:views:sar_adc``.
+     - The logic's part: a conversion cut at any bit registers its decided bits and leaves DONE
+       low (``tests/test_sar_logic.py::test_cut_conversion``), and doc/sar_logic.rst gives the
+       time from the falling edge of CLK_SAMPLE to the tenth VALID at each corner with the
+       bench's comparator. The minimum low time measured on the tile and the datasheet: the core
+       and tile step, rows conversion_codes and conversion_slack, and ``olicap:views:sar_adc``.
    * - R12
      - enob_gap_bits compares a noiseless transistor-level record with a behavioural ENOB that
        includes comparator and kT/C noise. With 0.7 mV of comparator noise and 1.1 mV rms of
@@ -116,3 +126,46 @@ for them, since the blocks they concern are not built yet.
      - The gap is taken against the behavioural loop with noise off, on the same 64 input samples
        as the record. Noise stays on for the separate enob row.
      - Later step: the mixed-signal record. Until then under ``sar_adc:*``.
+   * - R13
+     - If the logic drops COMP_CLK straight from VALID, the comparator clears COMP_P about
+       0.1 ns later, while the decision register may still be inside its hold window, and a 1
+       is stored as 0.
+     - high
+     - The loop is a handshake. Each decision register is clocked by the pointer's next
+       position, and COMP_CLK falls from the pointer through the line's go flag, a few gates
+       after that clock. A line's output rises only once VALID is low.
+     - ``tests/test_sar_logic.py`` (every code, with a comparator that clears 0.1 ns after
+       COMP_CLK falls, no strobe while VALID is high) and the delay runs of
+       ``benches/sar_logic_char.py`` on the extracted macro, whose comparator model clears 0.1 ns
+       after COMP_CLK falls. At codes 3 and 7 they store every decision of codes 767 and 256
+       right at ss_hot and at the other two corners, with a hold margin of at least 0.67 ns at
+       ss_hot (doc/sar_logic.rst). At code 0 the strobe comes before the DAC moves, so the
+       decisions follow an unmoved DAC.
+   * - R14
+     - The DAC was to be sized for a window measured from VALID, while its plate moves only after
+       the logic's clock-to-output, the route and its drivers.
+     - high
+     - The window runs from a P_UP or P_DOWN output to COMP_CLK rising. The logic gives it for each
+       group and code at every corner, and the DAC step subtracts its own pin-to-plate delay.
+     - The settling-window table of doc/sar_logic.rst, from the extracted macro: DEL9 gives
+       1.68 ns at ss_hot at code 3 and 3.86 ns at code 7, and nothing at code 0. The DAC's part:
+       the DAC step.
+   * - R15
+     - Expected codes from weights of the DAC alone miss the tile's top-plate parasitic, the
+       comparator's offset and the sampling pedestal, so a sound tile can fail conversion_codes.
+     - high
+     - The conversion bench finds each transition on the tile itself, then converts half an LSB
+       either side.
+     - Later step: the core and tile. Until then under ``sar_adc:spec:conversion_codes``.
+   * - R16
+     - A decision that resolves after the rising edge of CLK_SAMPLE advances a pointer that is
+       only set by the edge, and the next conversion never decides bit 9.
+     - high
+     - The pointer and decision registers are held in their start state by CLK_SAMPLE's level
+       for the whole high phase.
+     - ``tests/test_sar_logic.py::test_late_decision_after_cut`` and
+       ``test_conversion_after_late_decision``: a VALID edge and a 50 ps runt, with COMP_P or
+       COMP_N, 0 to 1 ns after the rising edge after every cut, in Icarus. The same plan on the
+       routed netlist in ``make macro``, where a late 1 arriving with the edge itself is
+       registered on D (a listed miss in ``flow/gatesim.py``); nothing moves while tracking and
+       the next conversion is right.
