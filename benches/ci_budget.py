@@ -30,7 +30,13 @@ PLAN = [
 PARTS = {"ADC DRC, LVS and extraction": "sar_logic only"}
 
 # long runs outside CI that the plan asks to time: (run, command)
-LONG = []
+LONG = [
+    ("extracted logic macro at transistor level, 3 conversions at tt and 20 MS/s",
+     "signoff extract signoff/sar_adc.toml sar_logic > /dev/null && "
+     "python3 benches/sar_logic_char.py --netlist extracted --runs power_tt_code3 --jobs 1 --out build/budget/extracted"),
+    ("sar_control as a d_cosim model beside sar_delay at transistor level, 3 conversions at ss_hot",
+     "python3 benches/sar_logic_char.py --netlist cosim --runs rate_ss_hot_code3 --jobs 1 --out build/budget/cosim"),
+]
 
 
 def measure(command, cores):
