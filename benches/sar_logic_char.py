@@ -13,9 +13,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import sar_logic_netlist  # noqa: E402
 import sar_logic_post as post  # noqa: E402
+from tests.cases.sar_logic import bench  # noqa: E402
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
@@ -225,7 +227,11 @@ def cosim(folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.rmtree(folder / "sar_control_obj_dir", ignore_errors=True)
     (folder / "sar_control.so").unlink(missing_ok=True)
-    command = ["/usr/bin/time", "-v", "-o", "vlnggen.time", "ngspice", "vlnggen", str(ROOT / "rtl/sar_control.v")]
+    # sar_control instantiates kit cells (its window gates), so their functional models go in beside it
+    source = ROOT / "rtl/sar_control.v"
+    models = bench.kit_models([source], folder / "kit_cells.v")
+    command = ["/usr/bin/time", "-v", "-o", "vlnggen.time", "ngspice", "vlnggen", "--", "-DUNIT_DELAY=", str(source)]
+    command += [str(models)] if models else []
     with open(folder / "vlnggen.log", "w") as log:
         subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     library = folder / "sar_control.so"

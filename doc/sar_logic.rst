@@ -291,8 +291,11 @@ level (review R7). The model is built from the shell:
 
 .. code-block:: sh
 
-   ngspice vlnggen rtl/sar_control.v
+   ngspice vlnggen -- -DUNIT_DELAY= rtl/sar_control.v kit_cells.v
 
+where kit_cells.v holds the kit's functional models of the window gates, which the bench copies
+out of ``sky130_fd_sc_hd.v`` as the Icarus tests do. vlnggen exits 0 even when Verilator fails,
+so the bench checks that the library was written.
 ``benches/sar_logic_char.py --netlist cosim`` wraps the model in a subcircuit with the ports of
 ``sar_logic``: bridges that switch at half the supply, the model with 1 ps of output delay, and
 ``sar_delay``'s gate-level netlist from our own synthesis. The d_cosim model sees no input level at
