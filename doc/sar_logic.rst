@@ -334,6 +334,5 @@ power_tt_code3       403.9          403.8         1490
 power_tt_code7       446.8          446.7         1490
 ===================  =============  ============  ================
 
-The d_cosim runs (``--netlist cosim`` at commit ad690b0) took 13 to 23 s each with a peak of
-0.29 GB, and the vlnggen build of the model 11 s. doc/ci_budget.rst times one run of each kind on
-two cores.
+The 14 d_cosim runs (``--netlist cosim`` at commit 7d0f36a) converted every code right, in 13 to
+24 s each with a peak of 0.30 GB. doc/ci_budget.rst times one run of each kind on two cores.
