@@ -377,3 +377,18 @@ def test_cosim_ports_from_the_headers_of_vlnggen():
     assert char._ports(header) == ["start", "even_code_2", "even_code_1", "even_code_0",
                                    *(f"P_UP_{bit}" for bit in range(8, -1, -1))]
     assert char._ports("/* nothing */\n") == []
+
+
+def test_cosim_model_builds_from_the_rtl(tmp_path):
+    text = char.cosim(tmp_path)
+    assert (tmp_path / "sar_control.so").exists()
+    assert "d_cosim simulation=" in text
+    assert ".subckt sar_logic " in text and ".subckt sar_delay " in text
+
+
+def test_cosim_without_a_library_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(char, "ROOT", tmp_path)
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "sar_control.v").write_text("module sar_control (input wire A); garbled\n")
+    with pytest.raises(char.CharError, match="no sar_control.so"):
+        char.cosim(tmp_path / "run")
