@@ -62,9 +62,10 @@ A register sees the comparator only through its window gate, a kept sky130_fd_sc
 COMP_P or COMP_N on its faster input. The window opens when the bit before is decided and closes
 from the register's own output, a clock-to-output after its clock, so the data holds well past
 the edge. Without the gate, COMP_P and COMP_N toggled the master latch of every register on every
-bit, which cost about 55 uW at tt. The gate is placed by hand because synthesis folded the window
-into a nor4 that delayed the data past the pointer's clock, and the extracted macro then lost
-decisions at every corner. The gate-level runs in Icarus, at 50 ps a cell, could not show it.
+bit, and the registers drew 97 uW at tt against 58 uW with it. The gate is a kit cell in the RTL
+because synthesis folded the window into a nor4 that delayed the data past the pointer's clock,
+and the extracted macro then lost decisions at every corner. The gate-level runs in Icarus, at
+50 ps a cell, could not show it.
 
 Comparator clock
 ~~~~~~~~~~~~~~~~
