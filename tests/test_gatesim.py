@@ -14,6 +14,34 @@ import gatesim  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "macro"
 RTL_PARTS = [ROOT / "rtl" / "sar_control.v", ROOT / "rtl" / "sar_delay.v"]
 
+# sar_logic from the RTL with its DAC controls through the kit's buffers, one capacitor's pair
+# crossed (9 crosses none)
+DRIVERS = """
+    genvar k;
+    generate
+        for (k = 0; k < 9; k = k + 1) begin : drivers
+            sky130_fd_sc_hd__buf_1 up_driver (.A(k == {crossed} ? down[k] : up[k]), .X(P_UP[k]));
+            sky130_fd_sc_hd__buf_1 down_driver (.A(k == {crossed} ? up[k] : down[k]), .X(P_DOWN[k]));
+        end
+    endgenerate
+
+endmodule
+"""
+
+
+def driven(folder, crossed=3):
+    text = (ROOT / "rtl" / "sar_logic.v").read_text()
+    edits = [("        .P_UP      (P_UP),", "        .P_UP      (up),"),
+             ("        .P_DOWN    (P_DOWN),", "        .P_DOWN    (down),"),
+             ("    wire       start;", "    wire [8:0] up;\n    wire [8:0] down;\n    wire       start;"),
+             ("\nendmodule\n", DRIVERS.format(crossed=crossed))]
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    netlist = folder / f"driven_{crossed}.v"
+    netlist.write_text(text)
+    return netlist
+
 
 def run_script(tmp_path, *sources, plan=None):
     stamp = tmp_path / "stamp.txt"
@@ -26,9 +54,7 @@ def run_script(tmp_path, *sources, plan=None):
 # the script on whole netlists
 
 def test_straight_buffers_pass(tmp_path):
-    netlist = tmp_path / "straight.v"
-    netlist.write_text((CASES / "swapped.v").read_text().replace("CROSSED = 3", "CROSSED = 9"))
-    status, stamp = run_script(tmp_path, netlist, *RTL_PARTS)
+    status, stamp = run_script(tmp_path, driven(tmp_path, crossed=9), *RTL_PARTS)
     assert status == 0
     lines = stamp.read_text().splitlines()
     assert "written by flow/gatesim.py" in lines[0]
@@ -38,7 +64,7 @@ def test_straight_buffers_pass(tmp_path):
 
 def test_crossed_pair_fails(tmp_path, capsys):
     (tmp_path / "stamp.txt").write_text("stale\n")
-    status, stamp = run_script(tmp_path, CASES / "swapped.v", *RTL_PARTS, plan="every_code")
+    status, stamp = run_script(tmp_path, driven(tmp_path), *RTL_PARTS, plan="every_code")
     assert status == 1
     assert not stamp.exists()
     assert "FAIL: every_code: code 0: at strobe 6" in capsys.readouterr().err
@@ -52,7 +78,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 
 def test_missing_part_fails(tmp_path, capsys):
-    status, _ = run_script(tmp_path, CASES / "swapped.v", RTL_PARTS[0], plan="every_code")
+    status, _ = run_script(tmp_path, driven(tmp_path), RTL_PARTS[0], plan="every_code")
     assert status == 1
     assert "iverilog failed" in capsys.readouterr().err
 
@@ -68,7 +94,7 @@ def test_garbled_netlist_fails(tmp_path, capsys):
 
 def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    status, _ = run_script(tmp_path, CASES / "swapped.v", *RTL_PARTS, plan="every_code")
+    status, _ = run_script(tmp_path, driven(tmp_path), *RTL_PARTS, plan="every_code")
     assert status == 1
     assert "nokit" in capsys.readouterr().err
 
