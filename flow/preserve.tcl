@@ -37,7 +37,9 @@ source $::env(FLOW_DIR)/supplies.tcl
 
 set block [ord::get_db_block]
 array set delay_expected {sky130_fd_sc_hd__dlygate4sd1_1 14 sky130_fd_sc_hd__dlymetal6s2s_1 2}
-array set delay_count {sky130_fd_sc_hd__dlygate4sd1_1 0 sky130_fd_sc_hd__dlymetal6s2s_1 0}
+foreach master [array names delay_expected] {
+  set delay_count($master) 0
+}
 set cell_count 0
 foreach inst [$block getInsts] {
   if { ![string match "delay/*" [$inst getName]] || [on_clock_tree $inst] } {
@@ -73,5 +75,8 @@ foreach net [$block getNets] {
     incr net_count
   }
 }
-set delay_total [expr {$delay_count(sky130_fd_sc_hd__dlygate4sd1_1) + $delay_count(sky130_fd_sc_hd__dlymetal6s2s_1)}]
+set delay_total 0
+foreach master [array names delay_count] {
+  incr delay_total $delay_count($master)
+}
 puts "preserve: $cell_count cells of sar_delay, $delay_total of them delay cells, and $net_count nets set dont_touch"

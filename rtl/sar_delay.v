@@ -4,11 +4,11 @@
 // clears every stage at once, and the code chooses the stage where a rising go enters the chain,
 // so the output needs no multiplexer and code 0 still passes one delay cell. The seven code stages
 // are dlygate4sd1 cells, about a third of the energy of a dlymetal6s2s for each ns of delay, and
-// the one cell that every code passes is a dlymetal6s2s, to keep the fixed part of the loop short. The even line
-// serves bits 8, 6, 4, 2 and 0 and the odd line bits 7, 5, 3 and 1. A line is idle for a whole
-// bit before its next turn, which flushes any edge still travelling in it. A line's output rises
-// only once VALID is low and then holds until its go falls, so the strobe keeps the four-phase
-// handshake with the comparator even where the cells have no delay.
+// the one cell that every code passes is a dlymetal6s2s, to keep the fixed part of the loop short.
+// The even line serves bits 8, 6, 4, 2 and 0 and the odd line bits 7, 5, 3 and 1. A line is idle
+// for a whole bit before its next turn, which flushes any edge still travelling in it. A line's
+// output rises only once VALID is low and then holds until its go falls, so the strobe keeps the
+// four-phase handshake with the comparator even where the cells have no delay.
 `timescale 1ns / 1ps
 `default_nettype none
 
