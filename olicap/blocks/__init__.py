@@ -1,0 +1,1 @@
+"""Blocks of the SAR ADC, each drawn with its subcircuit from one parameter set."""
