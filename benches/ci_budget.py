@@ -11,15 +11,16 @@ import re
 import subprocess
 import sys
 
-# (item of the plan's budget, runs, planned CPU-minutes, planned peak GB, commands or None)
+# (item of the plan's budget, runs, planned CPU-minutes, planned peak GB, commands, or where
+# another item's run holds it, or None)
 PLAN = [
     ("install and tests", "1", 5, 2, ["python3 -m pip install --quiet -e .[test]", "python3 -m pytest -q"]),
-    ("build, including the logic macro", "1", 5, 2, ["make layouts rings rules macro"]),
+    ("build, including the logic macro", "1", 5, 2, ["make layouts rings rules macro merged"]),
     ("primitives on both kits, with their faults", "2 configurations", 8, 1,
      ["signoff run signoff/prims_sky130.toml", "signoff run signoff/prims_sg13g2.toml"]),
     ("OTA on both kits", "2 configurations", 8, 1, None),
     ("ADC DRC, LVS and extraction", "6 cells", 8, 3, ["signoff run signoff/sar_adc.toml"]),
-    ("comparator offset (2 x 40 samples) and noise", "83", 6, 0.5, None),
+    ("comparator offset (2 x 40 samples) and noise", "83", 6, 0.5, "in the sar_adc run above"),
     ("bootstrap and linearity (weights at 3 corners and 20 samples)", "26", 6, 0.5, None),
     ("record, 64 conversions at tt", "1", 20, 3, None),
     ("conversion, 2 inputs at 3 corners and 1 at 40 MS/s", "4", 20, 3, None),
@@ -27,7 +28,8 @@ PLAN = [
     ("other ADC faults (two DNL, offset, LVS)", "4", 6, 1, None),
 ]
 # what exists of each item today
-PARTS = {"ADC DRC, LVS and extraction": "sar_logic only"}
+PARTS = {"ADC DRC, LVS and extraction": "sar_comparator and sar_logic, with the comparator's offset and noise "
+                                       "benches and its fault, which the next rows count"}
 
 # long runs outside CI that the plan asks to time: (run, command)
 LONG = [
@@ -73,6 +75,9 @@ def main():
     for item, runs, minutes, gigabytes, commands in PLAN:
         if not commands:
             rows.append((item, runs, f"{minutes:g}", f"{gigabytes:g} GB", "not built yet", "", ""))
+            continue
+        if isinstance(commands, str):
+            rows.append((item, runs, f"{minutes:g}", f"{gigabytes:g} GB", commands, "", ""))
             continue
         cpu, peak, walls = 0.0, 0.0, []
         for command in commands:
