@@ -18,9 +18,9 @@ coutn outn 0 50f
 cvalid valid 0 50f
 
 .control
-let low = -0.1
-let high = 0.1
-let steps = 12
+let low = -0.4
+let high = 0.4
+let steps = 14
 let low_mv = low * 1000
 let high_mv = high * 1000
 echo "search $&low_mv $&high_mv $&steps"

@@ -6,7 +6,7 @@ matters, what the design does about it, and the test or run that holds it. "Late
 part of the plan's order of work that will add the test, and until then the part is on
 ``signoff/pending``. Rows R10 to R12 come from a second reading of the plan, and R13 to R16 from a
 review of the block interfaces. The SAR logic step covers R5, R13, R14 and R16 and its own part of
-R7 and R11.
+R7 and R11. The comparator step adds its part of R12, R13 and R15.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,10 @@ R7 and R11.
      - high
      - The gap is taken against the behavioural loop with noise off, on the same 64 input samples
        as the record. Noise stays on for the separate enob row.
-     - Later step: the mixed-signal record. Until then under ``sar_adc:*``.
+     - Later step: the mixed-signal record. Until then under ``sar_adc:*``. The comparator noise
+       that the behavioural loop will take is measured by the noise bench: 317 uV at tt, 393 uV
+       at ss_hot and 263 uV at ff_cold from .noise, held by noise_agreement against a
+       transient S-curve (doc/comparator.rst).
    * - R13
      - If the logic drops COMP_CLK straight from VALID, the comparator clears COMP_P about
        0.1 ns later, while the decision register may still be inside its hold window, and a 1
@@ -140,7 +143,10 @@ R7 and R11.
        after COMP_CLK falls. At codes 3 and 7 they store every decision of codes 767 and 256
        right at ss_hot and at the other two corners, with a hold margin of at least 0.67 ns at
        ss_hot (doc/sar_logic.rst). At code 0 the strobe comes before the DAC moves, so the
-       decisions follow an unmoved DAC.
+       decisions follow an unmoved DAC. The comparator holds its outputs until CLK falls and
+       clears VALID 0.42 ns after it at tt, 0.57 ns at ss_hot and 0.34 ns at ff_cold
+       (``benches/comparator_char.py``), later than the 0.1 ns of the logic's model, which leaves
+       the handshake's hold margin larger and the loop slower.
    * - R14
      - The DAC was to be sized for a window measured from VALID, while its plate moves only after
        the logic's clock-to-output, the route and its drivers.
@@ -156,7 +162,10 @@ R7 and R11.
      - high
      - The conversion bench finds each transition on the tile itself, then converts half an LSB
        either side.
-     - Later step: the core and tile. Until then under ``sar_adc:spec:conversion_codes``.
+     - Later step: the core and tile. Until then under ``sar_adc:spec:conversion_codes``. The
+       extracted comparator's systematic offset is -0.95 mV at tt and -2.74 mV at ss_hot for the
+       first decision after an operating point, and its second decision flips about 0.8 mV from
+       the first, so the transitions the conversion bench finds on the tile carry both.
    * - R16
      - A decision that resolves after the rising edge of CLK_SAMPLE advances a pointer that is
        only set by the edge, and the next conversion never decides bit 9.
