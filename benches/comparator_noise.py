@@ -9,7 +9,8 @@ import sys
 
 import numpy
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from olicap.decisions import NUMBER, BenchError, decision, supply
+
 LINES = {
     "density": (re.compile(rf"^density\s+({NUMBER})\s+({NUMBER})$"), "density V_PER_ROOT_HZ FREQUENCY_HZ"),
     "integration": (re.compile(rf"^integration\s+({NUMBER})$"), "integration SECONDS"),
@@ -17,8 +18,6 @@ LINES = {
     "decision": (re.compile(rf"^decision\s+(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})$"),
                  "decision K INPUT_V OUTP_V OUTN_V"),
 }
-# as in comparator_offset.py, a decision near the flip point may still be on its way to the rails
-SEPARATION = 0.25
 # the held source must change several times within the integration, or it is no white noise to it
 STEPS_PER_INTEGRATION = 10
 SOURCE_TOLERANCE = 0.02
@@ -29,30 +28,6 @@ ITERATIONS = 100
 erfc = numpy.vectorize(math.erfc, otypes=[float])
 
 
-class BenchError(Exception):
-    pass
-
-
-def supply(given):
-    text = given if given is not None else os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise BenchError("no supply: set SIGNOFF_VDD or give --vdd")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise BenchError(f"the supply {text!r} is no number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"the supply {text!r} is not a positive voltage")
-    return vdd
-
-
-def decision(outp, outn, vdd, name):
-    """1 for OUTP above OUTN by a quarter of the supply or more, 0 for the reverse."""
-    if outp - outn >= SEPARATION * vdd:
-        return 1
-    if outn - outp >= SEPARATION * vdd:
-        return 0
-    raise BenchError(f"{name} has no decision (OUTP {outp:g} V, OUTN {outn:g} V at VDD {vdd:g} V)")
 
 
 # log
