@@ -120,12 +120,28 @@ The planted fault draws MINP with half its fingers (``tests/faults/comparator_in
 in both views, so LVS still matches. Its offset comes out between 90.4 mV and 112.6 mV in all 40
 samples, and offset_every_sample fails (``signoff run signoff/sar_adc.toml --only faults``).
 
-The kit gives the input devices a threshold mismatch of 3.356 mV um over the square root of the
-area (vth0_slope of sky130_fd_pr__nfet_01v8), or 1.68 mV for each 8 um by 0.5 um device and
-2.37 mV for the pair. The measured 4.12 mV is 1.7 times that. The rest comes from the voff term of
-the same model (7 mV um, which acts in moderate inversion) and the stages behind the pair. We have
-not yet worked out the sensitivities of the offset to those terms, so this comparison does not
-yet hold the figure to within a factor of 2.
+Sign-off's mismatch samples use the kit's combined models, which vary each device's threshold
+alone (delvto), by 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 over the square root of
+the area, with a further factor for small nfet devices. The extracted netlist has one instance a
+finger, so each finger draws its own. ``python3 benches/comparator_pelgrom.py --measured 4.12``
+takes the sigma of each mirrored pair's threshold difference from those parameters and its
+sensitivity, the offset shift for a 5 mV threshold step on one device of the pair on the
+schematic, and sums the contributions in quadrature.
+
+==================  ========  ==============  ===========  ============
+pair                W/L (um)  sigma of pair   sensitivity  contribution
+==================  ========  ==============  ===========  ============
+MINP, MINN          8/0.5     3.05 mV         1.00         3.04 mV
+MLNP, MLNN          2/0.15    20.4 mV         0.067        1.36 mV
+MSECP, MSECN        2/0.15    15.1 mV         -0.065       0.98 mV
+MLINP, MLINN        2/0.15    20.4 mV         0.046        0.93 mV
+every other pair                              below 0.005  below 0.05 mV
+==================  ========  ==============  ===========  ============
+
+The total is 3.59 mV, and the 40 samples gave 4.12 mV, 1.15 times that. A sigma from 40 samples
+is known to about 11 %, so the two agree, and a factor of 2 in either would show. The stages
+behind the pair add about two fifths of the input pair's variance, because the gain in front of
+them is only about 15 at the moment the latch takes over.
 
 Noise
 -----
@@ -167,14 +183,14 @@ ff_cold    7.23 nV/rtHz      377 ps  263 uV           273 uV         1.04
 noise_agreement wants the ratio between 0.77 and 1.3. With 400 decisions the S-curve's sigma is
 known to about 9 %.
 
-By hand, a pair whose devices have a drain-current noise of 4 kT gamma gm each and integrate it
-for T has an input-referred sigma of sqrt(4 kT gamma / (gm T)). The noise bench measures the
-pair's gm as 0.793 mS at tt. With the textbook gamma of 2/3 this gives 178 uV, about half the
-S-curve's 363 uV. The kit's model gives one input device a gamma of 2.03 at this bias (its
+As a hand estimate, a pair whose devices have a drain-current noise of 4 kT gamma gm each and
+integrate it for T has an input-referred sigma of sqrt(4 kT gamma / (gm T)). The noise bench
+measures the pair's gm as 0.793 mS at tt. With the textbook gamma of 2/3 this gives 178 uV, about
+half the S-curve's 363 uV. The kit's model gives one input device a gamma of 2.03 at this bias (its
 drain-current noise at 1 GHz over 4 kT gm, in ``benches/comparator_noise_hand.py``), and with that
 the hand estimate is 310 uV, 0.98 of the .noise estimate and 0.85 of the S-curve. So the .noise
-estimate is the input pair's channel noise, and the S-curve adds some 15 % from integrating it
-over a window that is not quite a boxcar.
+estimate is the input pair's channel noise, and the S-curve adds some 15 % from integrating it over
+a window that is not quite a boxcar.
 
 Characterisation
 ----------------
@@ -217,4 +233,3 @@ Open items
   clear 0.1 ns after CLK falls. The comparator takes 0.93 ns and 1.30 ns at 1 LSB and clears in
   0.42 ns and 0.57 ns, so the 3.0 ns a bit at ss is further out of reach.
 - The first decision after a long reset has its flip point about 0.8 mV away from the later ones.
-- The offset comparison against Pelgrom's law covers the input pair's threshold term only.

@@ -45,8 +45,8 @@ def test_capacitor_between_merged_nets_is_kept():
 
 def test_device_terminals_renamed_and_parameters_untouched():
     head = "* cell\n.subckt cell INP OUT AS VSS\n"
-    text = merged("X1 OUT__t1 INP AS__t2 as__t3 " + MOS + " m=1\n", nets=("AS",), head=head)
-    assert elements(text) == ["X1 OUT__t1 INP AS AS " + MOS + " m=1"]
+    text = merged("X1 OUT__t1 INP AS__t2 as__t3 " + MOS + " nf=2\n", nets=("AS",), head=head)
+    assert elements(text) == ["X1 OUT__t1 INP AS AS " + MOS + " nf=2"]
 
 
 def test_model_name_is_not_a_node():
