@@ -74,7 +74,7 @@ Every device is a row of fingers with a dummy at each end of the row, and the ro
 three sections: the tail and the input pair, the PMOS devices, and the latch's NMOS devices with
 the output stage. A p-tap ring surrounds the cell, each PMOS section has an n-tap ring of its own,
 and a p-tap strip runs between sections so that every n-diffusion lies within 15 um of a substrate
-tie. The cell is 32.2 um by 66.0 um.
+tie. The cell is 34.3 um by 63.6 um.
 
 The input pair is a common centroid over two rows. In one row MINP's fingers are on the left and
 MINN's on the right, and in the other row the order is swapped. Every other row holds both halves
