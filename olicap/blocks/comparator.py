@@ -1,12 +1,13 @@
 """sar_comparator: an NMOS integrating preamplifier, a PMOS integrating second stage and a latch
 whose nodes drive the outputs and the Valid gate. Every device is a row of fingers with dummies
-at the row's ends; the rows are stacked in a ptap guard ring, the PMOS rows in ntap rings of
-their own, and every net runs on met2 buses joined on met3 at both ends of the rows.
+at the row's ends. The rows are stacked in a ptap guard ring, the PMOS rows in ntap rings of
+their own, and each net runs on met2 tracks out to met3 joiners, the P half's on the left and the
+N half's on the right.
 
 While CLK is low the first stage's drains (FP, FN) are held at VDD, the second stage's (RP, RN)
-at VSS and the latch nodes (QP, QN) at VDD, so OUTP, OUTN and VALID are low. When CLK rises the
-drain on the side of the higher input falls faster, its second-stage device turns on first, and
-the latch pulls QP low (OUTP high) when INP is above INN.
+at VSS and the latch nodes (QP, QN) at VDD, shorted together, so OUTP, OUTN and VALID are low.
+When CLK rises the drain on the side of the higher input falls faster, its second-stage device
+turns on first, and the latch pulls QP low (OUTP high) when INP is above INN.
 """
 
 import dataclasses
