@@ -7,6 +7,7 @@ import pytest
 
 from olicap import kits
 from olicap.blocks import comparator
+from olicap.draw import rowcell
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = kits.load("sky130")
@@ -52,7 +53,7 @@ def mirrored(name):
 def test_rows_are_mirror_images_about_the_centre_line():
     for section in comparator.row_specs():
         for spec in section:
-            _, regions, fingers = comparator._placed(spec, KIT)
+            _, regions, fingers = rowcell.placed(spec, KIT)
             places = {round(x, 3): device.name for x, device in fingers}
             if {"MINP", "MINN"} & set(places.values()):
                 continue
@@ -66,7 +67,7 @@ def test_the_input_rows_form_a_common_centroid():
     assert len(rows) == 2
     centroid = {}
     for spec in rows:
-        _, _, fingers = comparator._placed(spec, KIT)
+        _, _, fingers = rowcell.placed(spec, KIT)
         for x, device in fingers:
             centroid.setdefault(device.name, []).append(x)
     for name in ("MINP", "MINN"):
