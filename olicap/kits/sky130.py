@@ -161,6 +161,11 @@ MIM = {
     "spine_width": 0.60,
     "spine_overhang": 1.0,
     "pin_length": 0.60,
+    # join "pads": top metal pulled in from the capacitor's edges
+    "pad_inset": 0.50,
+    "pad_cut_margin": RULES["met4.via3_enclosure"],
+    "pad_strap_width": 0.30,
+    "pad_spine_width": 0.30,
 }
 
 # devices that a guard ring must surround, for olicap.checks.rings

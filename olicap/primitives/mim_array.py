@@ -6,6 +6,14 @@ from olicap.draw.geometry import Canvas
 from olicap.primitives import Drawn
 
 
+# the MIM table's keys that each way of joining the top plates needs
+JOINS = {
+    "straps": ("strap_width", "spine_width", "spine_overhang"),
+    "pads": ("pad_inset", "pad_cut_margin", "pad_strap_width", "pad_spine_width", "spine_overhang"),
+    "upper": ("upper", "upper_cut", "upper_width", "upper_space", "spine_offset", "pad_size", "pad_clearance"),
+}
+
+
 def centroid_order(weights, rows, columns):
     """Grid of group indices, row by row. Every even group is point-symmetric about the centre."""
     if any(int(weight) != weight or weight < 1 for weight in weights):
@@ -52,9 +60,13 @@ def centroid_order(weights, rows, columns):
     return [[grid[(row, column)] for column in range(columns)] for row in range(rows)]
 
 
-def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="REF"):
-    """groups: (port, weight) pairs. Layers and spacings come from the kit's MIM table."""
+def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="REF", join=None):
+    """groups: (port, weight) pairs. Layers and spacings come from the kit's MIM table; join, the
+    way the top plates are joined, defaults to the table's."""
     mim = kit.MIM
+    join = join or mim["join"]
+    if join not in JOINS or any(key not in mim for key in JOINS[join]):
+        raise ValueError(f"kit {kit.NAME} has no {join!r} join")
     if unit < mim["min_unit"]:
         raise ValueError(f"a {unit} um unit is below the kit's {mim['min_unit']} um")
     order = centroid_order([weight for _, weight in groups], rows, columns)
@@ -66,7 +78,7 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     tracks = len(groups) + 1
     if mim["track_start"] + tracks * mim["track_pitch"] > pitch_y:
         raise ValueError(f"{tracks} tracks do not fit under a row of {pitch_y} um")
-    if mim["join"] == "upper" and pitch_y - mim["upper_width"] < mim["upper_space"] - 1e-9:
+    if join == "upper" and pitch_y - mim["upper_width"] < mim["upper_space"] - 1e-9:
         raise ValueError(f"rows {pitch_y:.3f} um apart leave no room between the {mim['upper']} straps")
     full_rows, full_columns = rows + 2, columns + 2
 
@@ -93,8 +105,13 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
             x0, y0, x1, y1 = capm_box(grid_row, grid_column)
             canvas.box(mim["capacitor"], x0, y0, x1, y1)
             canvas.box(mim["bottom"], x0 - enclosure, y0 - extension, x1 + enclosure, y1 + enclosure)
-            canvas.box(mim["top"], x0, y0, x1, y1)
-            _top_contacts(canvas, mim, x0, y0, x1, y1)
+            if join == "pads":
+                inset = mim["pad_inset"]
+                canvas.box(mim["top"], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+                _top_contacts(canvas, mim, x0 + inset, y0 + inset, x1 - inset, y1 - inset, mim["pad_cut_margin"])
+            else:
+                canvas.box(mim["top"], x0, y0, x1, y1)
+                _top_contacts(canvas, mim, x0, y0, x1, y1, mim["top_cut_margin"])
 
             stub_x = x0 + mim["stub_offset"]
             plate_cut_y = y0 - extension + mim["stub_offset"]
@@ -106,7 +123,9 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
             reaches[(grid_row, track)] = max(reaches.get((grid_row, track), -1e9), stub_x)
 
             if not active:
-                if mim["tie"] == "corner":
+                if join == "pads":
+                    _pad_tie(canvas, mim, x0, y0, x1, y1)
+                elif mim["tie"] == "corner":
                     _corner_tie(canvas, mim, x0, y0, x1, y1)
                 else:
                     outward = ((0, -1) if grid_row == 0 else (0, 1) if grid_row == full_rows - 1
@@ -131,8 +150,10 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
         canvas.box(mim["collector"], x - half, -mim["port_drop"], x + half, top_end)
         canvas.pin(mim["collector"], port, x - half, -mim["port_drop"], x + half, -mim["port_drop"] + mim["pin_length"])
 
-    if mim["join"] == "straps":
+    if join == "straps":
         _straps(canvas, mim, capm_box, rows, columns, pitch_x, full_rows * pitch_y, unit, top)
+    elif join == "pads":
+        _pad_straps(canvas, mim, capm_box, rows, columns, full_rows * pitch_y, top)
     else:
         _upper_straps(canvas, mim, capm_box, rows, columns, full_columns * pitch_x, full_rows * pitch_y, top)
 
@@ -157,9 +178,9 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     return Drawn(name, canvas, [top, *ports], "\n".join(lines) + "\n", declaration)
 
 
-def _top_contacts(canvas, mim, x0, y0, x1, y1):
+def _top_contacts(canvas, mim, x0, y0, x1, y1, margin):
     size = canvas.kit.CUTS[mim["top_cut"]]["size"]
-    margin, pitch = mim["top_cut_margin"], mim["top_cut_pitch"]
+    pitch = mim["top_cut_pitch"]
     count = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
     span = (count - 1) * pitch
     for column in range(count):
@@ -174,6 +195,15 @@ def _corner_tie(canvas, mim, x0, y0, x1, y1):
     canvas.cut(mim["tie_cut"], tie_x, tie_y)
     half = mim["tie_width"] / 2
     canvas.box(mim["top"], tie_x - half, tie_y - size / 2 - mim["tie_enclosure"], tie_x + half, y0)
+
+
+def _pad_tie(canvas, mim, x0, y0, x1, y1):
+    """Dummy top pad to its own bottom plate, on the plate's extension below the capacitor."""
+    tie_x, tie_y = (x0 + x1) / 2, y0 - mim["tie_offset"]
+    size = canvas.kit.CUTS[mim["tie_cut"]]["size"]
+    canvas.cut(mim["tie_cut"], tie_x, tie_y)
+    half = mim["tie_width"] / 2
+    canvas.box(mim["top"], tie_x - half, tie_y - size / 2 - mim["tie_enclosure"], tie_x + half, y0 + mim["pad_inset"])
 
 
 def _outward_tie(canvas, mim, box, outward):
@@ -217,6 +247,28 @@ def _straps(canvas, mim, capm_box, rows, columns, pitch_x, height, unit, top):
     spine_top = height + mim["spine_overhang"]
     canvas.box(mim["top"], spine_x - half, spine_bottom, spine_x + half, spine_top)
     canvas.pin(mim["top"], top, spine_x - half, spine_top - mim["pin_length"], spine_x + half, spine_top)
+
+
+def _pad_straps(canvas, mim, capm_box, rows, columns, height, top):
+    """Top pads inside each capacitor, joined along each row and up the middle column gap, which
+    leaves through the dummy ring at the top.
+
+    The pads keep the top metal's edges over the unit's own bottom plate, away from the dummies
+    and the substrate.
+    """
+    strap, spine = mim["pad_strap_width"], mim["pad_spine_width"]
+    inset = mim["pad_inset"]
+    for grid_row in range(1, rows + 1):
+        first, last = capm_box(grid_row, 1), capm_box(grid_row, columns)
+        centre = (first[1] + first[3]) / 2
+        canvas.box(mim["top"], first[0] + inset, centre - strap / 2, last[2] - inset, centre + strap / 2)
+    middle = columns // 2
+    spine_x = (capm_box(1, middle)[2] + capm_box(1, middle + 1)[0]) / 2
+    bottom = capm_box(1, middle)
+    spine_bottom = (bottom[1] + bottom[3]) / 2 - strap / 2
+    spine_top = height + mim["spine_overhang"]
+    canvas.box(mim["top"], spine_x - spine / 2, spine_bottom, spine_x + spine / 2, spine_top)
+    canvas.pin(mim["top"], top, spine_x - spine / 2, spine_top - mim["pin_length"], spine_x + spine / 2, spine_top)
 
 
 def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
