@@ -22,7 +22,7 @@ def cells(kit_name):
     blocks = [comparator.generate(kit), dac.generate(kit)] if kit.NAME == "sky130" else []
     return [
         mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),
-        mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4, join="pads" if kit.NAME == "sky130" else None),
+        mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4, join="bus" if kit.NAME == "sky130" else None),
         guard_ring.generate(kit, "guard_ring", 10.0, 10.0, "ptap"),
         pair.generate(kit, "pair_id_n", "interdigitated", "nfet"),
         pair.generate(kit, "pair_id_p", "interdigitated", "pfet"),

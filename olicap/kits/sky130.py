@@ -161,11 +161,13 @@ MIM = {
     "spine_width": 0.60,
     "spine_overhang": 1.0,
     "pin_length": 0.60,
-    # join "pads": top metal pulled in from the capacitor's edges
-    "pad_inset": 0.50,
-    "pad_cut_margin": RULES["met4.via3_enclosure"],
-    "pad_strap_width": 0.30,
-    "pad_spine_width": 0.30,
+    # join "bus": one top contact for each unit, dummies tied outward
+    "bus_cut_margin": RULES["met4.via3_enclosure"],
+    "bus_width": 0.30,
+    "dummy_pad": 0.50,
+    "capacitor_cut_enclosure": RULES["capm.via3_enclosure"],
+    "tie_distance": RULES["capm.via3_space"],
+    "tie_plate_enclosure": RULES["met3.via3_enclosure"],
 }
 
 # devices that a guard ring must surround, for olicap.checks.rings

@@ -9,7 +9,8 @@ from olicap.primitives import Drawn
 # the MIM table's keys that each way of joining the top plates needs
 JOINS = {
     "straps": ("strap_width", "spine_width", "spine_overhang"),
-    "pads": ("pad_inset", "pad_cut_margin", "pad_strap_width", "pad_spine_width", "spine_overhang"),
+    "bus": ("bus_cut_margin", "bus_width", "dummy_pad", "capacitor_cut_enclosure", "tie_distance",
+            "tie_plate_enclosure"),
     "upper": ("upper", "upper_cut", "upper_width", "upper_space", "spine_offset", "pad_size", "pad_clearance"),
 }
 
@@ -78,6 +79,8 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     tracks = len(groups) + 1
     if mim["track_start"] + tracks * mim["track_pitch"] > pitch_y:
         raise ValueError(f"{tracks} tracks do not fit under a row of {pitch_y} um")
+    if join == "bus" and rows != 2:
+        raise ValueError(f"the bus join serves two rows, not {rows}")
     if join == "upper" and pitch_y - mim["upper_width"] < mim["upper_space"] - 1e-9:
         raise ValueError(f"rows {pitch_y:.3f} um apart leave no room between the {mim['upper']} straps")
     full_rows, full_columns = rows + 2, columns + 2
@@ -105,11 +108,7 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
             x0, y0, x1, y1 = capm_box(grid_row, grid_column)
             canvas.box(mim["capacitor"], x0, y0, x1, y1)
             canvas.box(mim["bottom"], x0 - enclosure, y0 - extension, x1 + enclosure, y1 + enclosure)
-            if join == "pads":
-                inset = mim["pad_inset"]
-                canvas.box(mim["top"], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-                _top_contacts(canvas, mim, x0 + inset, y0 + inset, x1 - inset, y1 - inset, mim["pad_cut_margin"])
-            else:
+            if join != "bus":
                 canvas.box(mim["top"], x0, y0, x1, y1)
                 _top_contacts(canvas, mim, x0, y0, x1, y1, mim["top_cut_margin"])
 
@@ -123,13 +122,14 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
             reaches[(grid_row, track)] = max(reaches.get((grid_row, track), -1e9), stub_x)
 
             if not active:
-                if join == "pads":
-                    _pad_tie(canvas, mim, x0, y0, x1, y1)
+                outward = ((0, -1) if grid_row == 0 else (0, 1) if grid_row == full_rows - 1
+                           else (-1, 0) if grid_column == 0 else (1, 0))
+                if join == "bus":
+                    _outer_pad(canvas, mim, (x0, y0, x1, y1), outward)
+                    _outward_tie(canvas, mim, (x0, y0, x1, y1), outward)
                 elif mim["tie"] == "corner":
                     _corner_tie(canvas, mim, x0, y0, x1, y1)
                 else:
-                    outward = ((0, -1) if grid_row == 0 else (0, 1) if grid_row == full_rows - 1
-                               else (-1, 0) if grid_column == 0 else (1, 0))
                     _outward_tie(canvas, mim, (x0, y0, x1, y1), outward)
 
     # tracks from each unit's stub to the group's collector on the left
@@ -152,8 +152,8 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
 
     if join == "straps":
         _straps(canvas, mim, capm_box, rows, columns, pitch_x, full_rows * pitch_y, unit, top)
-    elif join == "pads":
-        _pad_straps(canvas, mim, capm_box, rows, columns, full_rows * pitch_y, top)
+    elif join == "bus":
+        _bus(canvas, mim, capm_box, columns, full_columns * pitch_x - mim["column_gap"] / 2, top)
     else:
         _upper_straps(canvas, mim, capm_box, rows, columns, full_columns * pitch_x, full_rows * pitch_y, top)
 
@@ -197,13 +197,15 @@ def _corner_tie(canvas, mim, x0, y0, x1, y1):
     canvas.box(mim["top"], tie_x - half, tie_y - size / 2 - mim["tie_enclosure"], tie_x + half, y0)
 
 
-def _pad_tie(canvas, mim, x0, y0, x1, y1):
-    """Dummy top pad to its own bottom plate, on the plate's extension below the capacitor."""
-    tie_x, tie_y = (x0 + x1) / 2, y0 - mim["tie_offset"]
-    size = canvas.kit.CUTS[mim["tie_cut"]]["size"]
-    canvas.cut(mim["tie_cut"], tie_x, tie_y)
-    half = mim["tie_width"] / 2
-    canvas.box(mim["top"], tie_x - half, tie_y - size / 2 - mim["tie_enclosure"], tie_x + half, y0 + mim["pad_inset"])
+def _outer_pad(canvas, mim, box, outward):
+    """A dummy's small top pad against the capacitor's edge that faces away from the array."""
+    x0, y0, x1, y1 = box
+    dx, dy = outward
+    pad = mim["dummy_pad"]
+    centre_x = (x0 + x1) / 2 + dx * ((x1 - x0) / 2 - pad / 2)
+    centre_y = (y0 + y1) / 2 + dy * ((y1 - y0) / 2 - pad / 2)
+    canvas.box(mim["top"], centre_x - pad / 2, centre_y - pad / 2, centre_x + pad / 2, centre_y + pad / 2)
+    canvas.cut(mim["top_cut"], centre_x, centre_y)
 
 
 def _outward_tie(canvas, mim, box, outward):
@@ -249,26 +251,30 @@ def _straps(canvas, mim, capm_box, rows, columns, pitch_x, height, unit, top):
     canvas.pin(mim["top"], top, spine_x - half, spine_top - mim["pin_length"], spine_x + half, spine_top)
 
 
-def _pad_straps(canvas, mim, capm_box, rows, columns, height, top):
-    """Top pads inside each capacitor, joined along each row and up the middle column gap, which
-    leaves through the dummy ring at the top.
+def _bus(canvas, mim, capm_box, columns, right, top):
+    """One top contact inside each capacitor's edge that faces the gap between the two rows, on a
+    tab to one bus in that gap, which leaves through the dummy ring on the right.
 
-    The pads keep the top metal's edges over the unit's own bottom plate, away from the dummies
-    and the substrate.
+    The top metal is kept to the least that joins the units: each of its edges costs about the
+    same capacitance whatever it faces, and most of them face the substrate or the dummies.
+    Every unit faces the bus across the gap on one side.
     """
-    strap, spine = mim["pad_strap_width"], mim["pad_spine_width"]
-    inset = mim["pad_inset"]
-    for grid_row in range(1, rows + 1):
-        first, last = capm_box(grid_row, 1), capm_box(grid_row, columns)
-        centre = (first[1] + first[3]) / 2
-        canvas.box(mim["top"], first[0] + inset, centre - strap / 2, last[2] - inset, centre + strap / 2)
-    middle = columns // 2
-    spine_x = (capm_box(1, middle)[2] + capm_box(1, middle + 1)[0]) / 2
-    bottom = capm_box(1, middle)
-    spine_bottom = (bottom[1] + bottom[3]) / 2 - strap / 2
-    spine_top = height + mim["spine_overhang"]
-    canvas.box(mim["top"], spine_x - spine / 2, spine_bottom, spine_x + spine / 2, spine_top)
-    canvas.pin(mim["top"], top, spine_x - spine / 2, spine_top - mim["pin_length"], spine_x + spine / 2, spine_top)
+    width = mim["bus_width"]
+    cut = canvas.kit.CUTS[mim["top_cut"]]["size"]
+    tab = cut + 2 * mim["bus_cut_margin"]
+    reach = mim["capacitor_cut_enclosure"] + cut + mim["bus_cut_margin"]
+    below, above = capm_box(1, 1), capm_box(2, 1)
+    centre = (below[3] + mim["bottom_enclosure"] + above[1] - mim["plate_extension"]) / 2
+    for column in range(1, columns + 1):
+        for row in (1, 2):
+            x0, y0, x1, y1 = capm_box(row, column)
+            middle = (x0 + x1) / 2
+            edge, inward = (y1, -1) if row == 1 else (y0, 1)
+            canvas.box(mim["top"], middle - tab / 2, edge + inward * reach, middle + tab / 2, centre)
+            canvas.cut(mim["top_cut"], middle, edge + inward * (reach - mim["bus_cut_margin"] - cut / 2))
+    left = (below[0] + below[2]) / 2 - tab / 2
+    canvas.box(mim["top"], left, centre - width / 2, right, centre + width / 2)
+    canvas.pin(mim["top"], top, right - mim["pin_length"], centre - width / 2, right, centre + width / 2)
 
 
 def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
