@@ -168,6 +168,7 @@ MIM = {
     "capacitor_cut_enclosure": RULES["capm.via3_enclosure"],
     "tie_distance": RULES["capm.via3_space"],
     "tie_plate_enclosure": RULES["met3.via3_enclosure"],
+    "shield_width": 1.00,
 }
 
 # devices that a guard ring must surround, for olicap.checks.rings

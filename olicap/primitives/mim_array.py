@@ -10,7 +10,7 @@ from olicap.primitives import Drawn
 JOINS = {
     "straps": ("strap_width", "spine_width", "spine_overhang"),
     "bus": ("bus_cut_margin", "bus_width", "dummy_pad", "capacitor_cut_enclosure", "tie_distance",
-            "tie_plate_enclosure"),
+            "tie_plate_enclosure", "shield_width"),
     "upper": ("upper", "upper_cut", "upper_width", "upper_space", "spine_offset", "pad_size", "pad_clearance"),
 }
 
@@ -253,11 +253,13 @@ def _straps(canvas, mim, capm_box, rows, columns, pitch_x, height, unit, top):
 
 def _bus(canvas, mim, capm_box, columns, right, top):
     """One top contact inside each capacitor's edge that faces the gap between the two rows, on a
-    tab to one bus in that gap, which leaves through the dummy ring on the right.
+    tab to one bus in that gap, which leaves through the dummy ring on the right. Each unit also
+    carries a shield on its own bottom plate's net in the column gap on its right.
 
     The top metal is kept to the least that joins the units: each of its edges costs about the
-    same capacitance whatever it faces, and most of them face the substrate or the dummies.
-    Every unit faces the bus across the gap on one side.
+    same capacitance whatever it faces, so the shields give the bus's and the tabs' edges the unit
+    plates to face instead of the substrate and the dummies. Every unit faces the bus across the
+    row gap on one side and holds one shield, so what they add is the same in every unit.
     """
     width = mim["bus_width"]
     cut = canvas.kit.CUTS[mim["top_cut"]]["size"]
@@ -272,9 +274,25 @@ def _bus(canvas, mim, capm_box, columns, right, top):
             edge, inward = (y1, -1) if row == 1 else (y0, 1)
             canvas.box(mim["top"], middle - tab / 2, edge + inward * reach, middle + tab / 2, centre)
             canvas.cut(mim["top_cut"], middle, edge + inward * (reach - mim["bus_cut_margin"] - cut / 2))
+            _shield(canvas, mim, (x0, y0, x1, y1), capm_box(row, column + 1)[0])
     left = (below[0] + below[2]) / 2 - tab / 2
     canvas.box(mim["top"], left, centre - width / 2, right, centre + width / 2)
     canvas.pin(mim["top"], top, right - mim["pin_length"], centre - width / 2, right, centre + width / 2)
+
+
+def _shield(canvas, mim, box, next_left):
+    """The unit's bottom plate up on the top metal, from its extension into the column gap on its
+    right, as high as the capacitor."""
+    x0, y0, x1, y1 = box
+    size = canvas.kit.CUTS[mim["tie_cut"]]["size"]
+    cut_x = x1 + mim["bottom_enclosure"] - mim["tie_plate_enclosure"] - size / 2
+    cut_y = y0 - mim["tie_offset"]
+    canvas.cut(mim["tie_cut"], cut_x, cut_y)
+    half = mim["tie_width"] / 2
+    middle = (x1 + next_left) / 2
+    shield = mim["shield_width"] / 2
+    canvas.box(mim["top"], cut_x - size / 2 - mim["tie_enclosure"], cut_y - half, middle, cut_y + half)
+    canvas.box(mim["top"], middle - shield, cut_y - half, middle + shield, y1)
 
 
 def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
