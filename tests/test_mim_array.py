@@ -59,6 +59,37 @@ def test_unit_size_is_a_parameter(tmp_path):
     assert rings.check(tmp_path / "mim_big.gds") == []
 
 
+def test_sky130_lsb_top_plate_joins_on_a_bus(tmp_path):
+    (drawn,) = [cell for cell in build.cells("sky130") if cell.name == "mim_lsb"]
+    capacitors = _shapes(drawn, "capm").merged()
+    cuts = _shapes(drawn, "via3")
+    assert all(cuts.inside(kdb.Region(unit)).count() == 1 for unit in capacitors.each())
+    metal = _shapes(drawn, "met4").merged()
+    pin = _shapes(drawn, "met4.pin")
+    top = metal.interacting(pin)
+    assert top.count() == 1 and pin.bbox().right > capacitors.bbox().right
+    active = capacitors.interacting(top)
+    assert active.count() == 8 and active.bbox() == capacitors.bbox().enlarged(-3600, -4000)
+    plates = _shapes(drawn, "met3").merged()
+    dummies = plates.not_interacting(active)
+    assert dummies.count() == 16 and (top & dummies).is_empty()
+    # one shield on each unit's own plate, one small pad on each dummy
+    assert (metal - top).interacting(plates.interacting(active)).count() == 8
+    assert (metal - top).interacting(dummies).count() == 16
+    drawn.write(tmp_path, tmp_path)
+    assert rings.check(tmp_path / "mim_lsb.gds") == []
+
+
+@pytest.mark.parametrize("kit, rows, join, message", [
+    ("sky130", 3, "bus", "serves two rows, not 3"),
+    ("sg13g2", 2, "bus", "kit sg13g2 has no 'bus' join"),
+    ("sky130", 2, "nojoin", "kit sky130 has no 'nojoin' join"),
+])
+def test_bus_join_needs_two_rows_and_its_keys(kit, rows, join, message):
+    with pytest.raises(ValueError, match=message):
+        mim_array.generate(kits.load(kit), "mim_small", [("A", 4), ("B", 4), ("C", 4)][:rows], rows, 4, join=join)
+
+
 def test_unknown_kit_fails():
     with pytest.raises(ValueError, match="unknown kit 'nokit'"):
         build.cells("nokit")

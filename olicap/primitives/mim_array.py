@@ -256,10 +256,11 @@ def _bus(canvas, mim, capm_box, columns, right, top):
     tab to one bus in that gap, which leaves through the dummy ring on the right. Each unit also
     carries a shield on its own bottom plate's net in the column gap on its right.
 
-    The top metal is kept to the least that joins the units: each of its edges costs about the
-    same capacitance whatever it faces, so the shields give the bus's and the tabs' edges the unit
-    plates to face instead of the substrate and the dummies. Every unit faces the bus across the
-    row gap on one side and holds one shield, so what they add is the same in every unit.
+    The top metal is kept to the least that joins the units, since Magic gives each of its edges
+    about the same capacitance to whatever it faces, the substrate included. The shields give the
+    bus's and the tabs' edges the units' own plates to face instead of the substrate and the
+    dummies. Every unit faces the bus across the row gap on one side and holds one shield, so what
+    they add is alike in every unit.
     """
     width = mim["bus_width"]
     cut = canvas.kit.CUTS[mim["top_cut"]]["size"]
