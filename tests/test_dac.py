@@ -1,4 +1,5 @@
 import os
+import shutil
 import re
 import subprocess
 import sys
@@ -98,3 +99,33 @@ def test_each_control_moves_its_capacitor_on_both_sides(drawn, tmp_path):
         expected = {8: (1.4, 0.4), 3: (1.4, 0.4), 7: (0.4, 1.4), 0: (0.4, 1.4)}.get(k, (0.9, 0.9))
         assert found[f"bp{k}"] == pytest.approx(expected[0], abs=0.01), k
         assert found[f"bn{k}"] == pytest.approx(expected[1], abs=0.01), k
+
+
+# planted faults: each patch applies to a copy and changes what its entry says
+
+def patched(tmp_path, name):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "olicap", copy / "olicap")
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    script = ("import sys; sys.path.insert(0, '.'); from olicap import kits; from olicap.blocks import dac;"
+              "print(dac.generate(kits.load('sky130')).spice)")
+    return subprocess.run(["python3", "-c", script], cwd=copy, check=True, capture_output=True, text=True).stdout
+
+
+def test_msb_unit_fault_moves_one_32c_unit_to_the_spare(tmp_path):
+    units = capacitors(patched(tmp_path, "dac_msb_unit_dropped"))
+    for side in "PN":
+        assert units.count((f"TOP{side}", f"B{side}8")) == 31
+        assert units.count((f"TOP{side}", "VSS")) == 2
+
+
+def test_split_fault_draws_two_units_between_the_top_plates(tmp_path):
+    units = capacitors(patched(tmp_path, "dac_split_two_units"))
+    for side in "PN":
+        assert units.count((f"LSB{side}", f"TOP{side}")) == 2
+
+
+def test_top_short_fault_leaves_the_subcircuit_alone(tmp_path, drawn):
+    assert patched(tmp_path, "dac_top_plates_shorted").strip() == drawn.spice.strip()

@@ -7,6 +7,8 @@ from olicap import build, kits
 from olicap.checks import rings
 from olicap.primitives import mim_array
 
+KIT = kits.load("sky130")
+
 
 def centroid(grid, group):
     places = [(row, column) for row, line in enumerate(grid) for column, value in enumerate(line) if value == group]
@@ -90,6 +92,59 @@ def test_bus_join_needs_two_rows_and_its_keys(kit, rows, join, message):
         mim_array.generate(kits.load(kit), "mim_small", [("A", 4), ("B", 4), ("C", 4)][:rows], rows, 4, join=join)
 
 
+def test_corner_group_takes_the_upper_left_and_its_partner_the_lower_right():
+    grid = mim_array.centroid_order([4, 2, 1, 1], 2, 4, corner=3)
+    assert grid[1][0] == 3 and grid[0][3] == 2
+    for group in (0, 1):
+        assert centroid(grid, group) == pytest.approx((0.5, 1.5))
+
+
+@pytest.mark.parametrize("weights, corner", [([4, 2, 2], 1), ([6, 2], 1)])
+def test_corner_needs_a_single_unit_with_an_odd_partner(weights, corner):
+    with pytest.raises(ValueError, match="the corner takes a group of one unit"):
+        mim_array.centroid_order(weights, 2, 4, corner=corner)
+
+
+def isolated_lsb(trim=0.0):
+    return mim_array.generate(KIT, "lsb_isolated", [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)], 2, 4,
+                              join="bus", isolated=("SPLIT",), trim=trim)
+
+
+def test_isolated_group_leaves_upwards_off_the_tracks(tmp_path):
+    drawn = isolated_lsb()
+    labels = {text: box for text, box in _pins(drawn)}
+    assert "SPLIT" not in {text for text, box in _pins(drawn, "met2")}
+    split = labels["SPLIT"]
+    capacitors = _shapes(drawn, "capm").merged()
+    assert split.bottom > capacitors.bbox().top
+    # the split's plate carries no stub down to the tracks: one plate cut fewer than units
+    assert _shapes(drawn, "via2").count() == 4 * 6 - 1
+    assert ".subckt lsb_isolated TOP B4 B2 B1 SPLIT REF" in drawn.spice
+    assert len(re.findall(r"(?m)^XU\d+ TOP SPLIT ", drawn.spice)) == 1
+    drawn.write(tmp_path, tmp_path)
+    assert rings.check(tmp_path / "lsb_isolated.gds") == []
+
+
+def test_trim_lengthens_the_isolated_unit_alone():
+    drawn = isolated_lsb(trim=0.05)
+    assert re.search(r"(?m)^XU\d+ TOP SPLIT sky130_fd_pr__cap_mim_m3_1 w=2 l=2.05$", drawn.spice)
+    assert len(re.findall(r"(?m)^XU\d+ TOP B\d sky130_fd_pr__cap_mim_m3_1 w=2 l=2$", drawn.spice)) == 7
+    assert drawn.declaration["sizes"]["SPLIT"] == [2.0, 2.05]
+    heights = sorted({round(shape.bbox().height() * 0.001, 3) for shape in _shapes(drawn, "capm").each()})
+    assert heights == [2.0, 2.05]
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"isolated": ("SPLIT",), "join": "straps"}, "only the bus join isolates groups"),
+    ({"isolated": ("NONE",), "join": "bus"}, "no group named NONE"),
+    ({"isolated": ("B1", "SPLIT"), "join": "bus"}, "one group at most"),
+    ({"trim": 0.1, "join": "bus"}, "only an isolated group is trimmed"),
+])
+def test_isolation_and_trim_refuse_what_they_cannot_draw(options, message):
+    with pytest.raises(ValueError, match=message):
+        mim_array.generate(KIT, "bad", [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)], 2, 4, **options)
+
+
 def test_unknown_kit_fails():
     with pytest.raises(ValueError, match="unknown kit 'nokit'"):
         build.cells("nokit")
@@ -109,6 +164,17 @@ def test_sg13g2_subcircuit_lists_each_unit_once():
     assert {port: units.count(port) for port in set(units)} == dict(build.MSB_GROUPS)
     assert len(re.findall(r"(?m)^XD\d+ REF REF cap_cmim w=2u l=2u$", drawn.spice)) == 36
     assert not re.search(r"(?i)\bm\s*=", drawn.spice)
+
+
+def _pins(drawn, metal="met4"):
+    """(label, pin box) of every pin on one metal."""
+    layout, cell, kit = drawn.canvas.layout, drawn.canvas.cell, drawn.canvas.kit
+    boxes = list(cell.shapes(layout.layer(*kit.LAYERS[f"{metal}.pin"])).each())
+    found = []
+    for text in cell.shapes(layout.layer(*kit.LAYERS[f"{metal}.label"])).each():
+        point = kdb.Point(text.text.x, text.text.y)
+        found += [(text.text_string, box.box) for box in boxes if box.box.contains(point)]
+    return found
 
 
 def _shapes(drawn, layer):

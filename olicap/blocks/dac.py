@@ -41,9 +41,13 @@ UNIT = 2.0
 SWITCHES = {8: Switches(4, 8, 2, 2), 7: Switches(2, 4, 1, 1), 6: Switches(1, 2, 1, 1)}
 SMALL = Switches(1, 1, 1, 1)
 FINGER = Size(1, 1.0)
-TRACK_SWITCH = Size(1, 0.42)
+TRACK_SWITCH = Size(2, 0.42)
+# the split capacitor's extra length, which makes up for the LSB top plate's parasitic
+SPLIT_TRIM = 0.0
 
 CHANNEL_GAP = 1.0
+LSB_GAP = 5.0
+SWITCH_GAP = 1.0
 CHANNEL_PITCH = 0.8
 SLICE_MARGIN = 0.6
 LINE_PITCH = 1.0
@@ -335,7 +339,8 @@ LSB_GROUPS = [("B4", 4), ("B2", 2), ("B1", 1), ("SPLIT", 1)]
 
 def arrays(kit, unit=UNIT):
     msb = mim_array.generate(kit, "dac_msb", MSB_GROUPS, 8, 8, unit=unit)
-    lsb = mim_array.generate(kit, "dac_lsb", LSB_GROUPS, 2, 4, unit=unit)
+    lsb = mim_array.generate(kit, "dac_lsb", LSB_GROUPS, 2, 4, unit=unit, join="bus", isolated=("SPLIT",),
+                             trim=SPLIT_TRIM)
     return msb, lsb
 
 
@@ -367,8 +372,51 @@ class Side:
         return metal, x, (y - self.edge) * self.sense
 
 
+def track_switch(kit):
+    """The LSB top plate's switch: two fingers around one drain, which goes straight up to met4,
+    the sources joined below and the gates led round the right end, in a ptap ring. Returns the
+    canvas and each connection's (metal, x, y): D on met4, S, G and B where a riser may start."""
+    canvas = Canvas(kit, "track_switch")
+    device = mos.Device("MTR", "D", "G", "S")
+    width, length = TRACK_SWITCH.finger_width, TRACK_SWITCH.length
+    row, head = mos.draw_row(canvas, "nfet", [[(device, "sd"), (device, "ds")]], width, length, 0.0, 0.0)
+    strap = mos.STRAP
+    drain = next(x for x, net in row.regions if net == "D")
+    sources = [x for x, net in row.regions if net == "S"]
+    gates = [x for x, found in row.fingers if found is not None]
+
+    # drain up to met4 on its own strap
+    canvas.box("met1", drain - 0.16, width / 2 - 0.16, drain + 0.16, width / 2 + 0.16)
+    canvas.cut("via1", drain, width / 2)
+    via_stack(canvas, drain, width / 2, "met2", "met4", pad=0.5)
+
+    # sources joined below the row
+    join = -0.6
+    for x in sources:
+        canvas.box("met1", x - strap / 2, join - strap / 2, x + strap / 2, 0.1)
+    canvas.box("met1", sources[0] - strap / 2, join - 0.16, sources[-1] + strap / 2, join + 0.16)
+    canvas.cut("via1", sources[1], join)
+    canvas.box("met2", sources[1] - 0.25, join - 0.25, sources[1] + 0.25, join + 0.25)
+
+    # gates joined over the heads and led down beyond the row's right end
+    lead = row.x1 + 0.6
+    low = join - 2 * mos.BUS_PITCH
+    canvas.box("met1", gates[0] - strap / 2, head - strap / 2, lead + strap / 2, head + strap / 2)
+    canvas.box("met1", lead - strap / 2, low - 0.25, lead + strap / 2, head + strap / 2)
+    canvas.box("met1", lead - 0.16, low - 0.25, lead + 0.16, low + 0.25)
+    canvas.cut("via1", lead, low)
+    canvas.box("met2", lead - 0.25, low - 0.25, lead + 0.25, low + 0.25)
+
+    outer = ring_around(canvas, "ptap", "B")
+    ring = tap_width(kit, "ptap")
+    points = {"D": ("met4", drain, width / 2), "S": ("met2", sources[1], join), "G": ("met2", lead, low),
+              "B": ("met1", (sources[1] + lead) / 2, outer[1] + ring / 2)}
+    return canvas, points
+
+
 def draw_side(canvas, kit, bank, name, sense):
-    """One side's arrays, channel and track switch; returns the left lines' reach in y."""
+    """One side's arrays, channel and track switch; returns where the lines down the left edge
+    meet the track switch, and how far the side reaches."""
     side = Side(canvas, bank["box"][3] if sense > 0 else bank["box"][1], sense)
     suffix = name[-1]
     mim = kit.MIM
@@ -382,18 +430,17 @@ def draw_side(canvas, kit, bank, name, sense):
     track = {net: CHANNEL_GAP + 0.6 + index * CHANNEL_PITCH for index, net in enumerate(nets)}
     channel_top = track["VSS"] + 1.0
 
-    # MSB array, its collectors dropping to the channel; the LSB array above, its own collectors
-    # further left
+    # MSB array with its collectors towards the channel; the LSB array above it upside down, so
+    # that its split capacitor leaves towards the MSB array and its collectors further left
     collector = mim["collector_pitch"]
     msb_x = vss_x + 1.0 + (len(LSB_GROUPS) + 1) * collector + 4.5
     msb_y = channel_top + mim["port_drop"]
-    msb_box = msb.canvas.cell.dbbox()
+    msb_box, lsb_box = msb.canvas.cell.dbbox(), lsb.canvas.cell.dbbox()
     found_msb = paste(canvas, msb.canvas, side.trans(msb_x, msb_y), {"TOP": f"TOP{suffix}"}, pins={f"TOP{suffix}"})
-    spine = side.local(found_msb["TOP"][0])
     lsb_x = msb_x - 4.5
-    lsb_y = msb_y + msb_box.top + 3.0 + mim["port_drop"]
-    found_lsb = paste(canvas, lsb.canvas, side.trans(lsb_x, lsb_y), {"TOP": f"LSB{suffix}"})
-    lsb_top = side.local(found_lsb["TOP"][0])
+    lsb_y = msb_y + msb_box.top + LSB_GAP + lsb_box.top
+    flipped = side.trans(lsb_x, lsb_y) * kdb.DTrans(kdb.DTrans.M0, 0.0, 0.0)
+    found_lsb = paste(canvas, lsb.canvas, flipped, {"TOP": f"LSB{suffix}"})
 
     groups = {"B32": 8, "B16": 7, "B8": 6, "B4": 5, "B2": 4, "B1": 3}
     drops = []
@@ -403,7 +450,7 @@ def draw_side(canvas, kit, bank, name, sense):
     lsb_groups = {"B4": 2, "B2": 1, "B1": 0}
     for port, k in list(lsb_groups.items()) + [("REF", None)]:
         _, x, y = side.local(found_lsb[port][0])
-        drops.append((f"B{suffix}{k}" if k is not None else "VSS", x, lsb_y - mim["port_drop"]))
+        drops.append((f"B{suffix}{k}" if k is not None else "VSS", x, y + 0.3))
     reach = {}
     for net, x, top in drops:
         side.box("met2", x - 0.15, track[net] - half - 0.1, x + 0.15, top + 0.1)
@@ -422,33 +469,40 @@ def draw_side(canvas, kit, bank, name, sense):
         side.box("met3", min(xs) - 0.3, track[net] - half, max(xs) + 0.3, track[net] + half)
     _check_verticals(drops, exits, track, suffix)
 
-    # split capacitor: its bottom plate to the MSB top plate over the gap between the arrays
-    _, split_x, _ = side.local(found_lsb["SPLIT"][0])
-    _, spine_x, spine_y = spine
-    split_y = lsb_y - mim["port_drop"] + 0.3
-    side.stack(split_x, split_y, "met2", "met3", pad=0.4)
-    side.box("met4", spine_x - 0.3, spine_y - 0.3, spine_x + 0.3, split_y + 0.3)
-    side.stack(spine_x, split_y, "met3", "met4", pad=0.4)
-    side.box("met3", split_x - 0.2, split_y - 0.2, spine_x + 0.2, split_y + 0.2)
+    # split capacitor: its shield down to the gap between the arrays and over to the MSB spine
+    _, split_x, split_y = side.local(found_lsb["SPLIT"][0])
+    _, spine_x, spine_y = side.local(found_msb["TOP"][0])
+    between = msb_y + msb_box.top + LSB_GAP / 2
+    side.box("met4", split_x - 0.3, between - 0.3, split_x + 0.3, split_y)
+    side.box("met4", split_x - 0.3, between - 0.3, spine_x + 0.3, between + 0.3)
+    side.box("met4", spine_x - 0.3, spine_y, spine_x + 0.3, between + 0.3)
 
-    # track switch above the LSB array's top plate
-    switch = Canvas(kit, "track_switch")
-    mos.transistor(switch, "nfet", TRACK_SWITCH.fingers, TRACK_SWITCH.finger_width, TRACK_SWITCH.length)
-    labels = {}
-    for name_, points in _labels(switch).items():
-        labels[name_] = points[0]
-    _, lsb_x_top, lsb_y_top = lsb_top
+    # track switch beside the end of the LSB top plate's bus, its drain level with the bus
+    switch, points = track_switch(kit)
+    _, bus_x, bus_y = side.local(found_lsb["TOP"][0])
     switch_box = switch.cell.dbbox()
-    drain_x, drain_y = labels["D"][1], labels["D"][2]
-    place_x = lsb_x_top - drain_x
-    place_y = lsb_y_top + 2.0 - switch_box.bottom
-    found_switch = paste(canvas, switch, side.trans(place_x, place_y), {"G": "TRACK"} if sense > 0 else {},
-                         pins={"TRACK"})
-    points = {key: side.local(value[0]) for key, value in found_switch.items()}
-    _, dx, dy = points["D"]
-    side.box("met4", dx - 0.3, lsb_y_top - 0.3, dx + 0.3, dy + 0.2)
-    side.stack(dx, dy, "met2", "met4", pad=0.5)
-    return {"switch": points, "top": side.y(max(dy, place_y + switch_box.height())), "side": side, "vss_x": vss_x}
+    place_x = bus_x + SWITCH_GAP - switch_box.left
+    place_y = bus_y - points["D"][2]
+    paste(canvas, switch, side.trans(place_x, place_y))
+    placed_points = {key: (metal, place_x + x, place_y + y) for key, (metal, x, y) in points.items()}
+    _, drain_x, drain_y = placed_points["D"]
+    side.box("met4", bus_x - 0.3, bus_y - 0.15, drain_x, bus_y + 0.15)
+
+    # its source, gate and ring down to the gap between the arrays, each on met3 to its line; the
+    # riser furthest left stops highest, so that no track crosses another riser
+    levels = {"VCM": between + 1.0, "VSS": between - 1.0, "TRACK": between - 2.0}
+    nets = {"S": "VCM", "G": "TRACK", "B": "VSS"}
+    ends, riser_x = {}, {}
+    for key, net in nets.items():
+        metal, x, y = placed_points[key]
+        side.stack(x, y, metal, "met3", pad=0.5)
+        side.box("met3", x - 0.2, levels[net] - 0.2, x + 0.2, y)
+        ends[net], riser_x[net] = levels[net], x
+    if sense > 0:
+        _, gate_x, gate_y = placed_points["G"]
+        label(canvas, "met3", "TRACK", gate_x, side.y(gate_y - 0.6))
+        canvas.box("met3.pin", gate_x - 0.2, side.y(gate_y - 0.8), gate_x + 0.2, side.y(gate_y - 0.4))
+    return {"ends": ends, "reach": side.y(max(levels.values()) + 1.0), "side": side, "riser_x": riser_x}
 
 
 def _labels(canvas):
@@ -483,32 +537,27 @@ def generate(kit, name="sar_dac"):
 
     # lines down the left edge: VSS over the bank's ring, VCM and TRACK beyond it
     vss_x = bank["box"][0] + bank["ring"] / 2
-    vcm_line, track_line = bank["box"][0] - LINE_PITCH, bank["box"][0] - 2 * LINE_PITCH
-    bottom, top = sides[-1]["top"], sides[1]["top"]
-    for x in (vss_x, vcm_line, track_line):
+    lines = {"VSS": vss_x, "VCM": bank["box"][0] - LINE_PITCH, "TRACK": bank["box"][0] - 2 * LINE_PITCH}
+    bottom, top = sides[-1]["reach"], sides[1]["reach"]
+    for x in lines.values():
         canvas.box("met2", x - 0.2, bottom, x + 0.2, top)
     low, high = bank["box"][1], bank["box"][3]
     canvas.cuts_along("via1", vss_x, low + 0.4, vss_x, high - 0.4, 1.0)
     vcm_y = bank["vcm_y"][0]
-    canvas.box("met3", vcm_line - 0.2, vcm_y - 0.2, bank["vcm_x"] + 0.2, vcm_y + 0.2)
-    canvas.cut("via2", vcm_line, vcm_y)
+    canvas.box("met3", lines["VCM"] - 0.2, vcm_y - 0.2, bank["vcm_x"] + 0.2, vcm_y + 0.2)
+    canvas.cut("via2", lines["VCM"], vcm_y)
     canvas.cut("via2", bank["vcm_x"], vcm_y)
 
-    # each track switch: source to VCM, gate to TRACK and ring to VSS
-    for sense, drawn in sides.items():
+    # each track switch's source, gate and ring on met3 over to their lines
+    for drawn in sides.values():
         side = drawn["side"]
-        points = drawn["switch"]
-        for port, line in (("S", vcm_line), ("G", track_line)):
-            _, x, y = points[port]
-            side.box("met3", line - 0.2, y - 0.2, x + 0.2, y + 0.2)
-            side.cut("via2", x, y)
-            side.cut("via2", line, y)
-        _, x, y = points["B"]
-        side.box("met2", vss_x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        side.cut("via1", x, y)
+        for net, level in drawn["ends"].items():
+            x = drawn["riser_x"][net]
+            side.box("met3", lines[net] - 0.2, level - 0.2, x + 0.2, level + 0.2)
+            side.cut("via2", lines[net], level)
 
     # the guard ring around the whole cell, tied to the VSS line at both ends
-    canvas.pin("met2", "VCM", vcm_line - 0.2, vcm_y - 1.0, vcm_line + 0.2, vcm_y + 1.0)
+    canvas.pin("met2", "VCM", lines["VCM"] - 0.2, vcm_y - 1.0, lines["VCM"] + 0.2, vcm_y + 1.0)
     ring = bank["ring"]
     outer = ring_around(canvas, "ptap", "VSS")
     for y in (outer[1] + ring / 2, outer[3] - ring / 2):
@@ -525,7 +574,6 @@ def schematic(kit):
     """Device lines: both sides' capacitors unit by unit, the bank's devices with their total
     width, and the track switches."""
     msb, lsb = arrays(kit)
-    size = kit.MIM["size"].format(width=UNIT, length=UNIT)
     device = kit.MIM["device"]
     lines = []
     for suffix in ("P", "N"):
@@ -537,10 +585,13 @@ def schematic(kit):
             for row in drawn.declaration["order"]:
                 for group in row:
                     port = drawn.declaration["groups"][group]["port"]
+                    width, length = drawn.declaration["sizes"][port]
+                    size = kit.MIM["size"].format(width=width, length=length)
                     lines.append(f"XC{tag}{suffix}{count} {top} {nets[port]} {device} {size}")
                     count += 1
             ring = drawn.declaration["dummy_ring"]
             dummies = ring["rows"] * ring["columns"] - count
+            size = kit.MIM["size"].format(width=UNIT, length=UNIT)
             lines += [f"XD{tag}{suffix}{index} VSS VSS {device} {size}" for index in range(dummies)]
     for kind, body in (("nfet", "VSS"), ("pfet", "VDD")):
         model = kit.MOS[kind]["device"]
@@ -560,6 +611,7 @@ def schematic(kit):
                 lines.append(f"X{found.name} {found.drain} {found.gate} {found.source} {body} {model} {text}")
     model = kit.MOS["nfet"]["device"]
     for suffix in ("P", "N"):
-        text = kit.MOS["size"].format(width=TRACK_SWITCH.finger_width, length=TRACK_SWITCH.length, count=1)
+        text = kit.MOS["size"].format(width=round(TRACK_SWITCH.finger_width * TRACK_SWITCH.fingers, 3),
+                                      length=TRACK_SWITCH.length, count=TRACK_SWITCH.fingers)
         lines.append(f"XMTR{suffix} LSB{suffix} TRACK VCM VSS {model} {text}")
     return lines

@@ -15,8 +15,10 @@ JOINS = {
 }
 
 
-def centroid_order(weights, rows, columns):
-    """Grid of group indices, row by row. Every even group is point-symmetric about the centre."""
+def centroid_order(weights, rows, columns, corner=None):
+    """Grid of group indices, row by row. Every even group is point-symmetric about the centre.
+    corner, a group of one unit, takes the upper left corner, and the next odd group the lower
+    right one."""
     if any(int(weight) != weight or weight < 1 for weight in weights):
         raise ValueError(f"weights must be positive integers: {weights}")
     if sum(weights) != rows * columns:
@@ -43,6 +45,13 @@ def centroid_order(weights, rows, columns):
     # means an odd total, so the grid has a centre unit for the last one
     odd = sorted((index for index, weight in enumerate(weights) if weight % 2), key=lambda index: (weights[index], index))
     grid = {}
+    if corner is not None:
+        if weights[corner] != 1 or len(odd) < 2:
+            raise ValueError(f"the corner takes a group of one unit with an odd partner, not group {corner}")
+        odd.remove(corner)
+        lower, upper = (0, columns - 1), (rows - 1, 0)
+        pairs.remove((lower, upper))
+        grid[upper], grid[lower] = corner, odd.pop(0)
     if len(odd) % 2:
         grid[middle] = odd.pop()
     for first, second in zip(odd[::2], odd[1::2]):
@@ -61,16 +70,30 @@ def centroid_order(weights, rows, columns):
     return [[grid[(row, column)] for column in range(columns)] for row in range(rows)]
 
 
-def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="REF", join=None):
+def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="REF", join=None, isolated=(),
+             trim=0.0):
     """groups: (port, weight) pairs. Layers and spacings come from the kit's MIM table; join, the
-    way the top plates are joined, defaults to the table's."""
+    way the top plates are joined, defaults to the table's. With the bus join, the groups named in
+    isolated keep their bottom plates off the tracks and the collectors: the group's one unit
+    stands in the upper left corner and leaves upwards on a shield on its left, and it is drawn
+    trim um longer, at its top."""
     mim = kit.MIM
     join = join or mim["join"]
     if join not in JOINS or any(key not in mim for key in JOINS[join]):
         raise ValueError(f"kit {kit.NAME} has no {join!r} join")
     if unit < mim["min_unit"]:
         raise ValueError(f"a {unit} um unit is below the kit's {mim['min_unit']} um")
-    order = centroid_order([weight for _, weight in groups], rows, columns)
+    names = [port for port, _ in groups]
+    if isolated and join != "bus":
+        raise ValueError(f"only the bus join isolates groups, not {join!r}")
+    if set(isolated) - set(names):
+        raise ValueError(f"no group named {', '.join(sorted(set(isolated) - set(names)))}")
+    if trim and not isolated:
+        raise ValueError("only an isolated group is trimmed")
+    if len(isolated) > 1:
+        raise ValueError("one group at most is isolated, in the upper left corner")
+    corner = names.index(isolated[0]) if isolated else None
+    order = centroid_order([weight for _, weight in groups], rows, columns, corner)
     canvas = Canvas(kit, name)
 
     enclosure, extension = mim["bottom_enclosure"], mim["plate_extension"]
@@ -81,6 +104,13 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
         raise ValueError(f"{tracks} tracks do not fit under a row of {pitch_y} um")
     if join == "bus" and rows != 2:
         raise ValueError(f"the bus join serves two rows, not {rows}")
+    exits = {}
+    for row_index, line in enumerate(order):
+        for column_index, group in enumerate(line):
+            if names[group] in isolated:
+                if row_index != rows - 1:
+                    raise ValueError(f"a unit of {names[group]} stands in row {row_index + 1}, below the upper row")
+                exits[(row_index + 1, column_index + 1)] = names[group]
     if join == "upper" and pitch_y - mim["upper_width"] < mim["upper_space"] - 1e-9:
         raise ValueError(f"rows {pitch_y:.3f} um apart leave no room between the {mim['upper']} straps")
     full_rows, full_columns = rows + 2, columns + 2
@@ -88,7 +118,8 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     def capm_box(grid_row, grid_column):
         x0 = grid_column * pitch_x + (pitch_x - unit) / 2
         y0 = grid_row * pitch_y + pitch_y - enclosure - unit
-        return x0, y0, x0 + unit, y0 + unit
+        grown = trim if (grid_row, grid_column) in exits else 0.0
+        return x0, y0, x0 + unit, y0 + unit + grown
 
     def track_y(grid_row, track):
         return grid_row * pitch_y + mim["track_start"] + mim["track_width"] / 2 + track * mim["track_pitch"]
@@ -112,6 +143,8 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
                 canvas.box(mim["top"], x0, y0, x1, y1)
                 _top_contacts(canvas, mim, x0, y0, x1, y1, mim["top_cut_margin"])
 
+            if (grid_row, grid_column) in exits:
+                continue
             stub_x = x0 + mim["stub_offset"]
             plate_cut_y = y0 - extension + mim["stub_offset"]
             canvas.cut(mim["plate_cut"], stub_x, plate_cut_y)
@@ -144,6 +177,8 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     ports = [port for port, _ in groups] + [reference]
     half = mim["collector_width"] / 2
     for track, port in enumerate(ports):
+        if port in isolated:
+            continue
         x = collector_x(track)
         highest = max(track_y(grid_row, track) for grid_row, used in reaches if used == track)
         top_end = highest + track_cut / 2 + mim["stub_track_enclosure"]
@@ -153,16 +188,19 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
     if join == "straps":
         _straps(canvas, mim, capm_box, rows, columns, pitch_x, full_rows * pitch_y, unit, top)
     elif join == "bus":
-        _bus(canvas, mim, capm_box, columns, full_columns * pitch_x - mim["column_gap"] / 2, top)
+        _bus(canvas, mim, capm_box, columns, full_columns * pitch_x - mim["column_gap"] / 2, top, exits,
+             full_rows * pitch_y)
     else:
         _upper_straps(canvas, mim, capm_box, rows, columns, full_columns * pitch_x, full_rows * pitch_y, top)
 
     size = mim["size"].format(width=unit, length=unit)
+    trimmed = mim["size"].format(width=unit, length=round(unit + trim, 3))
     lines = [f"* {name}: written by olicap.primitives.mim_array", f".subckt {name} {top} {' '.join(ports)}"]
     count = 0
     for row in order:
         for group in row:
-            lines.append(f"XU{count} {top} {groups[group][0]} {mim['device']} {size}")
+            port = groups[group][0]
+            lines.append(f"XU{count} {top} {port} {mim['device']} {trimmed if port in isolated else size}")
             count += 1
     dummies = full_rows * full_columns - rows * columns
     lines += [f"XD{index} {reference} {reference} {mim['device']} {size}" for index in range(dummies)]
@@ -173,6 +211,7 @@ def generate(kit, name, groups, rows, columns, unit=2.0, top="TOP", reference="R
         "kit": kit.NAME,
         "dummy_ring": {"rows": full_rows, "columns": full_columns, "reference": reference, "top": top},
         "groups": [{"port": port, "weight": weight} for port, weight in groups],
+        "sizes": {port: [unit, round(unit + (trim if port in isolated else 0.0), 3)] for port, _ in groups},
         "order": order,
     }
     return Drawn(name, canvas, [top, *ports], "\n".join(lines) + "\n", declaration)
@@ -251,7 +290,7 @@ def _straps(canvas, mim, capm_box, rows, columns, pitch_x, height, unit, top):
     canvas.pin(mim["top"], top, spine_x - half, spine_top - mim["pin_length"], spine_x + half, spine_top)
 
 
-def _bus(canvas, mim, capm_box, columns, right, top):
+def _bus(canvas, mim, capm_box, columns, right, top, exits, height):
     """One top contact inside each capacitor's edge that faces the gap between the two rows, on a
     tab to one bus in that gap, which leaves through the dummy ring on the right. Each unit also
     carries a shield on its own bottom plate's net in the column gap on its right.
@@ -275,25 +314,37 @@ def _bus(canvas, mim, capm_box, columns, right, top):
             edge, inward = (y1, -1) if row == 1 else (y0, 1)
             canvas.box(mim["top"], middle - tab / 2, edge + inward * reach, middle + tab / 2, centre)
             canvas.cut(mim["top_cut"], middle, edge + inward * (reach - mim["bus_cut_margin"] - cut / 2))
-            _shield(canvas, mim, (x0, y0, x1, y1), capm_box(row, column + 1)[0])
+            reach_top = None
+            if (row, column) in exits:
+                reach_top = height + mim["spine_overhang"]
+                middle_x = _shield(canvas, mim, (x0, y0, x1, y1), capm_box(row, column - 1)[2], reach_top, -1)
+            else:
+                middle_x = _shield(canvas, mim, (x0, y0, x1, y1), capm_box(row, column + 1)[0])
+            if reach_top is not None:
+                shield = mim["shield_width"] / 2
+                canvas.pin(mim["top"], exits[(row, column)], middle_x - shield, reach_top - mim["pin_length"],
+                           middle_x + shield, reach_top)
     left = (below[0] + below[2]) / 2 - tab / 2
     canvas.box(mim["top"], left, centre - width / 2, right, centre + width / 2)
     canvas.pin(mim["top"], top, right - mim["pin_length"], centre - width / 2, right, centre + width / 2)
 
 
-def _shield(canvas, mim, box, next_left):
+def _shield(canvas, mim, box, neighbour, reach_top=None, sense=1):
     """The unit's bottom plate up on the top metal, from its extension into the column gap on its
-    right, as high as the capacitor."""
+    right (on its left for sense -1), as high as the capacitor or up to reach_top. neighbour is the
+    near edge of the next capacitor on that side. Returns the shield's centre in x."""
     x0, y0, x1, y1 = box
     size = canvas.kit.CUTS[mim["tie_cut"]]["size"]
-    cut_x = x1 + mim["bottom_enclosure"] - mim["tie_plate_enclosure"] - size / 2
+    edge = x1 if sense > 0 else x0
+    cut_x = edge + sense * (mim["bottom_enclosure"] - mim["tie_plate_enclosure"] - size / 2)
     cut_y = y0 - mim["tie_offset"]
     canvas.cut(mim["tie_cut"], cut_x, cut_y)
     half = mim["tie_width"] / 2
-    middle = (x1 + next_left) / 2
+    middle = (edge + neighbour) / 2
     shield = mim["shield_width"] / 2
-    canvas.box(mim["top"], cut_x - size / 2 - mim["tie_enclosure"], cut_y - half, middle, cut_y + half)
-    canvas.box(mim["top"], middle - shield, cut_y - half, middle + shield, y1)
+    canvas.box(mim["top"], cut_x - sense * (size / 2 + mim["tie_enclosure"]), cut_y - half, middle, cut_y + half)
+    canvas.box(mim["top"], middle - shield, cut_y - half, middle + shield, y1 if reach_top is None else reach_top)
+    return middle
 
 
 def _upper_straps(canvas, mim, capm_box, rows, columns, width, height, top):
