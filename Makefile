@@ -72,13 +72,15 @@ build/macro/sar_logic_report.txt: $(MACRO_RUN)/6_final.gds flow/report.tcl
 	MACRO_RUN=$(MACRO_RUN) MACRO_LIB=$(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 		openroad -no_init -no_splash -exit flow/report.tcl > $@ 2>&1 || { cat $@; exit 1; }
 
-# the comparator's RC extraction with the meshes of its supply rings merged into one node each,
-# which is the netlist that sign-off simulates; the meshes slow ngspice about five times and
-# change no figure
+# the RC extractions of the comparator and the DAC with the meshes of their supply rings merged
+# into one node each, which are the netlists that sign-off simulates; the meshes slow ngspice about
+# five times and change no figure
 merged: layouts
 	signoff extract signoff/sar_adc.toml sar_comparator -D comparator_netlist=
 	mkdir -p build/merged
 	$(PYTHON) -m olicap.netlist build/extracted/sar_comparator.spice --net VDD --net VSS --out build/merged/sar_comparator.spice
+	signoff extract signoff/sar_adc.toml sar_dac -D dac_netlist=
+	$(PYTHON) -m olicap.netlist build/extracted/sar_dac.spice --net VDD --net VSS --out build/merged/sar_dac.spice
 
 signoff: layouts rings rules macro merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -6,7 +6,8 @@ matters, what the design does about it, and the test or run that holds it. "Late
 part of the plan's order of work that will add the test, and until then the part is on
 ``signoff/pending``. Rows R10 to R12 come from a second reading of the plan, and R13 to R16 from a
 review of the block interfaces. The SAR logic step covers R5, R13, R14 and R16 and its own part of
-R7 and R11. The comparator step adds its part of R12, R13 and R15.
+R7 and R11. The comparator step adds its part of R12, R13 and R15, and the DAC step R1, R8 and its
+part of R14.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,10 @@ R7 and R11. The comparator step adds its part of R12, R13 and R15.
      - ``tests/test_mim_array.py::test_unit_size_is_a_parameter``. The yield with both models in
        doc/linearity_yield.rst (``python3 -m olicap.model.yield_study``): 1.000 of 1,000 samples
        pass with the combined model at 2 um, 0.580 with the older one, and the older one needs a
-       5 um unit (53 fF) for 20 samples to pass with a chance of 0.98. The linearity rows: the DAC step.
+       5 um unit (53 fF) for 20 samples to pass with a chance of 0.98. With the extracted DAC's weights
+       (doc/dac.rst) every sample passes with the combined model at 2 um, and the older one needs
+       10 um. The linearity rows dnl, inl, missing_codes and enob over 20 samples at tt on the
+       extracted sar_dac in ``signoff/sar_adc.toml``.
    * - R2
      - CI could not end within 60 minutes on 2 cores: full-tile transients of 14.5 minutes each,
        the DEL9 fault and a record at three corners.
@@ -85,7 +89,9 @@ R7 and R11. The comparator step adds its part of R12, R13 and R15.
      - mim_lsb in ``signoff/prims_sky130.toml`` (drc, lvs, mim_ratio). The closed form:
        ``tests/test_model.py::test_lsb_top_parasitic_of_six_tenths``. The extracted mim_lsb has
        Cp of 0.31 C, mostly to its dummy ring and the substrate (doc/model.rst), three times the
-       budget. Row lsb_parasitic and the fix: the DAC step.
+       budget. Redrawn with one bus between the rows and bottom-plate shields it extracts at 0.095 C,
+       and in sar_dac with its track switch at 0.229 C at tt (doc/dac.rst, three attempts). Row
+       lsb_parasitic stays on ``signoff/pending`` as out of reach; rows dnl and inl hold with it.
    * - R9
      - The next-release rows on the locked pending list block every release.
      - low
@@ -154,8 +160,8 @@ R7 and R11. The comparator step adds its part of R12, R13 and R15.
      - The window runs from a P_UP or P_DOWN output to COMP_CLK rising. The logic gives it for each
        group and code at every corner, and the DAC step subtracts its own pin-to-plate delay.
      - The settling-window table of doc/sar_logic.rst, from the extracted macro: DEL9 gives
-       1.68 ns at ss_hot at code 3 and 3.86 ns at code 7, and nothing at code 0. The DAC's part:
-       the DAC step.
+       1.68 ns at ss_hot at code 3 and 3.86 ns at code 7, and nothing at code 0. The DAC's
+       pin-to-plate delay and settling: the settling bench of ``signoff/sar_adc.toml`` and doc/dac.rst.
    * - R15
      - Expected codes from weights of the DAC alone miss the tile's top-plate parasitic, the
        comparator's offset and the sampling pedestal, so a sound tile can fail conversion_codes.

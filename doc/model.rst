@@ -79,13 +79,15 @@ commit bf72e13::
 gives a mean unit of 9.82 fF, Cp of 0.31 units, a DNL of 0.36 LSB, an INL of 0.62 LSB, no missing
 codes and 9.50 bits with no noise. Cp is three times the 0.1 unit that the lsb_parasitic row
 allows, mostly the LSB top plate's 1.9 fF to the dummy ring (REF) and 1.1 fF to the substrate, and
-it sets most of that DNL. The DAC step has to bring it down.
+it sets most of that DNL. The LSB array has since been redrawn, and the linearity bench of
+``signoff/sar_adc.toml`` writes the same file from the extracted sar_dac (doc/dac.rst).
 
 Yield under mismatch
 --------------------
 
 ``python3 -m olicap.model.yield_study`` draws 1,000 seeded mismatch samples of both sides for
-each mismatch model and unit size and writes doc/linearity_yield.rst.
+each mismatch model and unit size, from binary weights and from the extracted DAC's weights, and
+writes doc/linearity_yield.rst.
 
 The MCS model
 -------------

@@ -28,17 +28,23 @@ PORTS = (["TOPP", "TOPN"] + [f"P_UP[{k}]" for k in CAPACITORS] + [f"P_DOWN[{k}]"
 
 @dataclasses.dataclass(frozen=True)
 class Switches:
-    """Fingers of one capacitor's switches: NMOS to VREFN, PMOS to VREFP, and the two devices of
-    the transmission gate to VCM."""
+    """Fingers of one capacitor's switches: NMOS to VREFN, PMOS to VREFP, the two devices of the
+    transmission gate to VCM, and each device of its drivers."""
     nmos: int
     pmos: int
     gate_n: int
     gate_p: int
+    driver: int = 1
 
 
-# one parameter set: the unit, the switches of each capacitor and the shared finger size
+# one parameter set: the unit, the switches of each capacitor and the shared finger size. While a
+# capacitor moves, those still on VCM take the top plate's step on their bottom plates and give it
+# back through their transmission gates, so those gates are sized for the MSB step's window like
+# the reference switches; capacitor 8 is never on VCM during a conversion, and its gate only has
+# the tracking phase
 UNIT = 2.0
-SWITCHES = {8: Switches(4, 8, 2, 2), 7: Switches(2, 4, 1, 1), 6: Switches(1, 2, 1, 1)}
+SWITCHES = {8: Switches(4, 8, 4, 4, 2), 7: Switches(3, 6, 15, 15, 4), 6: Switches(2, 3, 9, 9, 3),
+            5: Switches(1, 2, 5, 5, 2), 4: Switches(1, 1, 3, 3), 3: Switches(1, 1, 2, 2)}
 SMALL = Switches(1, 1, 1, 1)
 FINGER = Size(1, 1.0)
 TRACK_SWITCH = Size(2, 0.42)
@@ -84,17 +90,24 @@ def slice_sections(k, sizes=None):
                        ["VREFP", "VCM", bp, bn], [up_b, middle_b, down_b])
 
     # drivers: inverted and buffered controls, and MID = NOR(P_UP, P_DOWN) as a NAND and an inverter
+    def islands(*groups):
+        """Single fingers share diffusion as listed; wider drivers stand each on its own island."""
+        if s.driver == 1:
+            return [list(group) for group in groups]
+        return [fingers(device, size(s.driver)) for group in groups for device, _ in group]
+
     driver_p = RowSpec("pfet", width, length,
-                       [[(D(f"MPUB{k}", up_b, up, "VDD"), "ds"), (D(f"MPDB{k}", down_b, down, "VDD"), "sd")],
-                        [(D(f"MPUD{k}", up_d, up_b, "VDD"), "ds"), (D(f"MPDD{k}", down_d, down_b, "VDD"), "sd")],
-                        [(D(f"MPNA{k}", middle_b, up_b, "VDD"), "ds"), (D(f"MPNB{k}", middle_b, down_b, "VDD"), "sd")],
-                        [(D(f"MPMD{k}", middle, middle_b, "VDD"), "sd")]],
+                       islands([(D(f"MPUB{k}", up_b, up, "VDD"), "ds"), (D(f"MPDB{k}", down_b, down, "VDD"), "sd")],
+                               [(D(f"MPUD{k}", up_d, up_b, "VDD"), "ds"), (D(f"MPDD{k}", down_d, down_b, "VDD"), "sd")],
+                               [(D(f"MPNA{k}", middle_b, up_b, "VDD"), "ds"), (D(f"MPNB{k}", middle_b, down_b, "VDD"), "sd")],
+                               [(D(f"MPMD{k}", middle, middle_b, "VDD"), "sd")]),
                        ["VDD", up_b, down_b, up_d, down_d, middle_b, middle], [up, down, up_b, down_b, middle_b])
     driver_n = RowSpec("nfet", width, length,
-                       [[(D(f"MNUB{k}", up_b, up, "VSS"), "ds"), (D(f"MNDB{k}", down_b, down, "VSS"), "sd")],
-                        [(D(f"MNUD{k}", up_d, up_b, "VSS"), "ds"), (D(f"MNDD{k}", down_d, down_b, "VSS"), "sd")],
-                        [(D(f"MNNA{k}", middle_b, up_b, stack_node), "ds"), (D(f"MNNB{k}", stack_node, down_b, "VSS"), "ds"),
-                         (D(f"MNMD{k}", middle, middle_b, "VSS"), "sd")]],
+                       islands([(D(f"MNUB{k}", up_b, up, "VSS"), "ds"), (D(f"MNDB{k}", down_b, down, "VSS"), "sd")],
+                               [(D(f"MNUD{k}", up_d, up_b, "VSS"), "ds"), (D(f"MNDD{k}", down_d, down_b, "VSS"), "sd")],
+                               [(D(f"MNNA{k}", middle_b, up_b, stack_node), "ds"),
+                                (D(f"MNNB{k}", stack_node, down_b, "VSS"), "ds"),
+                                (D(f"MNMD{k}", middle, middle_b, "VSS"), "sd")]),
                        ["VSS", up_b, down_b, up_d, down_d, middle_b, middle, stack_node], [up, down, up_b, down_b, middle_b])
     return [[switch_n], [switch_p, driver_p], [driver_n]]
 
