@@ -126,8 +126,8 @@ measured charge exactly, so the loop's linearity is that of the network the extr
 Figures
 -------
 
-From ``signoff sim signoff/sar_adc.toml linearity --corner C`` on the layout of the commit that
-added the Settling section (the nominal figures without mismatch; every spec row at 20 fixed-seed
+From ``signoff sim signoff/sar_adc.toml linearity --corner C`` on the layout of commit 7b2bf9a
+(the nominal figures without mismatch; every spec row at 20 fixed-seed
 mismatch samples):
 
 ====================================  =========  =========  =========
@@ -210,8 +210,8 @@ ln 10, which also carries the other plates giving back their kick), and the time
 50 % crossing until v(TOPP) - v(TOPN) stays within half an LSB (0.98 mV) of its final value. The
 window margin is the logic's window for DEL9 at code 3 at that corner (1.03, 1.68 and 0.70 ns, from
 the settling-window table of doc/sar_logic.rst) less capacitor 8's delay and settling. From
-``signoff sim signoff/sar_adc.toml settling --corner C`` on the layout of the commit that added
-this section, in ps (delay / time constant / settling):
+``signoff sim signoff/sar_adc.toml settling --corner C`` on the layout of commit 7b2bf9a, in ps
+(delay / time constant / settling):
 
 =========  ==================  ==================  ==================
 capacitor  tt                  ss_hot              ff_cold

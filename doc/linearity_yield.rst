@@ -74,5 +74,5 @@ With the older model the smallest unit studied whose 20 samples all pass with a 
 13.16 pF of units, against 0.59 pF at 2 um; the array's area and the drivers' charge per conversion
 grow in the same proportion.
 
-The table was made with ``python3 -m olicap.model.yield_study`` at commit afc282d with uncommitted
-changes to olicap/model on 2026-12-25, with 1000 samples for each row and the seed 2026.
+The table was made with ``python3 -m olicap.model.yield_study`` at commit 7b2bf9a on 2026-12-25,
+with 1000 samples for each row and the seed 2026.
