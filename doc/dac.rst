@@ -5,8 +5,8 @@ sar_dac holds both sides of the ADC's split capacitive DAC (section 2.1 of "Ultr
 50-90 MSps SAR ADCs in 65 nm CMOS for multi-channel ASICs") with their reference switches, the
 drivers that decode P_UP and P_DOWN, and the switches that hold the LSB top plates at VCM while
 tracking. ``olicap/blocks/dac.py`` writes its layout and its subcircuit from one parameter set
-(``UNIT``, ``SWITCHES``, ``FINGER``, ``TRACK_SWITCH``, ``SPLIT_TRIM``). The cell is 123.5 um by
-194.3 um.
+(``UNIT``, ``SWITCHES``, ``FINGER``, ``TRACK_SWITCH``, ``SPLIT_TRIM``). The cell is 130.6 um by
+194.2 um.
 
 Ports
 -----
