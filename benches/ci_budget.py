@@ -22,7 +22,7 @@ PLAN = [
     ("ADC DRC, LVS and extraction", "6 cells", 8, 3, ["signoff run signoff/sar_adc.toml"]),
     ("comparator offset (2 x 40 samples) and noise", "83", 6, 0.5, "in the sar_adc run above"),
     ("bootstrap and linearity (weights at 3 corners and 20 samples)", "26", 6, 0.5,
-     "linearity and the DAC's settling in the sar_adc run above; the bootstrap is not built yet"),
+     "linearity in the sar_adc run above; the bootstrap is not built yet"),
     ("record, 64 conversions at tt", "1", 20, 3, None),
     ("conversion, 2 inputs at 3 corners and 1 at 40 MS/s", "4", 20, 3, None),
     ("DEL9 fault: macro rebuild, extraction, conversion at 3 corners", "1", 18, 3, None),
@@ -30,8 +30,8 @@ PLAN = [
 ]
 # what exists of each item today
 PARTS = {"ADC DRC, LVS and extraction": "sar_comparator, sar_dac and sar_logic, with the comparator's offset and "
-                                       "noise benches and fault and the DAC's linearity and settling benches and "
-                                       "three faults, which the next rows count"}
+                                       "noise benches and fault and the DAC's linearity bench and three faults, "
+                                       "which the next rows count"}
 
 # long runs outside CI that the plan asks to time: (run, command)
 LONG = [

@@ -201,7 +201,9 @@ chance of 0.98 (8 um gives 0.961), holding each parasitic at its extracted share
 Settling
 --------
 
-``benches/dac_settling.sp`` runs the extracted sar_dac as in a conversion: every capacitor on VCM,
+``benches/dac_settling.sp``, a bench of ``signoff/sar_adc.toml`` that ``signoff sim`` runs and
+``signoff run`` leaves out, since no row of the specification names its figures, runs the
+extracted sar_dac as in a conversion: every capacitor on VCM,
 the top plates held at VCM by a bench switch and TRACK high, then both released, then P_DOWN[8] to
 P_DOWN[0] rising one after another 15 ns apart with 100 ps edges. ``benches/dac_settling.py``
 gives, for each capacitor, the pin-to-plate delay (the control's 50 % crossing to the bottom
