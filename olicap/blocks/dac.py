@@ -245,19 +245,18 @@ def via_stack(canvas, x, y, low, high, pad=0.6):
 
 
 def draw_bank(canvas, kit):
-    """The switch bank with its rings, from x = 0. Returns the slices' (plan, x offset), the
-    bank's outer box, the shared nets' track pieces, and the joiner columns in bank x."""
+    """The switch bank with its rings, from x = 0. Returns where the bottom plates leave it, its
+    outer box and ring width, the x of its VSS ring's left side, and VCM's joiner and tracks."""
     plans = [plan_slice(k, kit) for k in CAPACITORS]
     floors = track_floors(plans, kit)
     ring = tap_width(kit, "ptap")
     layers = kit.MOS["buses"]
     half = mos.BUS_WIDTH / 2
 
-    offsets, x, layout = {}, 0.0, None
+    x = 0.0
     pieces, joiners, boxes, strips = {}, {}, None, None
     for plan in plans:
         x += plan.half
-        offsets[plan.k] = x
         piece_canvas = Canvas(kit, f"slice{plan.k}")
         _, found, slice_boxes, slice_strips = stack(piece_canvas, plan.sections, slice_ends(plan), floors)
         if boxes is None:
@@ -315,14 +314,14 @@ def draw_bank(canvas, kit):
     cut = kit.CUTS[layers["joiner_via"]]["size"] / 2
     exits = {}
     for net, (x, bottom, top) in joiners.items():
+        bottom, top = bottom - 0.3, top + 0.3
         if net.startswith("BP"):
             top = high + 0.6
             exits[net] = (x, top - 0.3)
         elif net.startswith("BN"):
             bottom = low - 0.6
             exits[net] = (x, bottom + 0.3)
-        canvas.box(layers["joiner"], x - half, bottom - 0.3 if not net.startswith("BN") else bottom, x + half,
-                   top + 0.3 if not net.startswith("BP") else top)
+        canvas.box(layers["joiner"], x - half, bottom, x + half, top)
         for y, start, end in pieces.get(net, []):
             if start <= x <= end:
                 canvas.cut(layers["joiner_via"], x, y)
@@ -342,7 +341,7 @@ def draw_bank(canvas, kit):
     canvas.pin(metal, "VDD", width / 2 - 0.5, wells[0][1], width / 2 + 0.5, wells[0][1] + well)
     return {
         "exits": exits, "box": (outer_left, low, outer_right, high), "vcm_x": vcm_x, "vcm_y": ys,
-        "ring": ring, "offsets": offsets, "plans": plans,
+        "ring": ring, "vss_x": outer_left + ring / 2,
     }
 
 
@@ -427,16 +426,16 @@ def track_switch(kit):
     return canvas, points
 
 
-def draw_side(canvas, kit, bank, name, sense):
+def draw_side(canvas, kit, bank, drawn_arrays, name, sense):
     """One side's arrays, channel and track switch; returns where the lines down the left edge
     meet the track switch, and how far the side reaches."""
     side = Side(canvas, bank["box"][3] if sense > 0 else bank["box"][1], sense)
     suffix = name[-1]
     mim = kit.MIM
-    msb, lsb = arrays(kit)
+    msb, lsb = drawn_arrays
     half = 0.2
     exits = {int(net[2:]): x for net, (x, _) in bank["exits"].items() if net.startswith(f"B{suffix}")}
-    vss_x = bank["box"][0] + bank["ring"] / 2
+    vss_x = bank["vss_x"]
 
     # channel tracks: nine bottom plates and VSS
     nets = [f"B{suffix}{k}" for k in CAPACITORS] + ["VSS"]
@@ -546,10 +545,11 @@ def generate(kit, name="sar_dac"):
         raise ValueError(f"sar_dac is drawn on sky130, not {kit.NAME}")
     canvas = Canvas(kit, name)
     bank = draw_bank(canvas, kit)
-    sides = {sense: draw_side(canvas, kit, bank, side, sense) for side, sense in (("P", 1), ("N", -1))}
+    drawn_arrays = arrays(kit)
+    sides = {sense: draw_side(canvas, kit, bank, drawn_arrays, side, sense) for side, sense in (("P", 1), ("N", -1))}
 
     # lines down the left edge: VSS over the bank's ring, VCM and TRACK beyond it
-    vss_x = bank["box"][0] + bank["ring"] / 2
+    vss_x = bank["vss_x"]
     lines = {"VSS": vss_x, "VCM": bank["box"][0] - LINE_PITCH, "TRACK": bank["box"][0] - 2 * LINE_PITCH}
     bottom, top = sides[-1]["reach"], sides[1]["reach"]
     for x in lines.values():
@@ -578,15 +578,15 @@ def generate(kit, name="sar_dac"):
         canvas.cut("via1", vss_x, y)
 
     spice = "\n".join([f"* {name}: written by olicap.blocks.dac", f".subckt {name} {' '.join(PORTS)}",
-                       *schematic(kit), ".ends"]) + "\n"
+                       *schematic(kit, drawn_arrays), ".ends"]) + "\n"
     declaration = {"cell": name, "kit": kit.NAME, "guard_ring": {"kind": "ptap", "net": "VSS"}}
     return Drawn(name, canvas, PORTS, spice, declaration)
 
 
-def schematic(kit):
+def schematic(kit, drawn_arrays):
     """Device lines: both sides' capacitors unit by unit, the bank's devices with their total
     width, and the track switches."""
-    msb, lsb = arrays(kit)
+    msb, lsb = drawn_arrays
     device = kit.MIM["device"]
     lines = []
     for suffix in ("P", "N"):

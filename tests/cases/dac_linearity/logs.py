@@ -1,5 +1,6 @@
 """Logs of the linearity deck for sides of known capacitance, in fF, as ngspice prints them: the
-charge on the MSB top plate and the share on the LSB top plate worked out by hand for each drive."""
+charge on the MSB top plate and the share on the LSB top plate computed from the closed forms for
+each drive."""
 
 MSB_BITS = (8, 7, 6, 5, 4, 3)
 LSB_BITS = (2, 1, 0)
