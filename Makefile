@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all install layouts rings rules macro merged signoff test clean
+.PHONY: all install layouts rings rules macro merged merged_comparator merged_dac merged_bootstrap signoff test clean
 
 all: signoff
 
@@ -72,15 +72,25 @@ build/macro/sar_logic_report.txt: $(MACRO_RUN)/6_final.gds flow/report.tcl
 	MACRO_RUN=$(MACRO_RUN) MACRO_LIB=$(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 		openroad -no_init -no_splash -exit flow/report.tcl > $@ 2>&1 || { cat $@; exit 1; }
 
-# the RC extractions of the comparator and the DAC with the meshes of their supply rings merged
-# into one node each, which are the netlists that sign-off simulates; the meshes slow ngspice about
-# five times and change no figure
-merged: layouts
+# the RC extractions of the comparator, the DAC and the bootstrapped switch with the meshes of
+# their supply rings merged into one node each, which are the netlists that sign-off simulates;
+# the meshes slow ngspice about five times and change no figure
+merged: merged_comparator merged_dac merged_bootstrap
+
+merged_comparator: layouts
 	signoff extract signoff/sar_adc.toml sar_comparator -D comparator_netlist=
 	mkdir -p build/merged
 	$(PYTHON) -m olicap.netlist build/extracted/sar_comparator.spice --net VDD --net VSS --out build/merged/sar_comparator.spice
+
+merged_dac: layouts
 	signoff extract signoff/sar_adc.toml sar_dac -D dac_netlist=
+	mkdir -p build/merged
 	$(PYTHON) -m olicap.netlist build/extracted/sar_dac.spice --net VDD --net VSS --out build/merged/sar_dac.spice
+
+merged_bootstrap: layouts
+	signoff extract signoff/sar_adc.toml sar_bootstrap -D bootstrap_netlist=
+	mkdir -p build/merged
+	$(PYTHON) -m olicap.netlist build/extracted/sar_bootstrap.spice --net VDD --net VSS --out build/merged/sar_bootstrap.spice
 
 signoff: layouts rings rules macro merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -22,16 +22,24 @@ PLAN = [
     ("ADC DRC, LVS and extraction", "6 cells", 8, 3, ["signoff run signoff/sar_adc.toml"]),
     ("comparator offset (2 x 40 samples) and noise", "83", 6, 0.5, "in the sar_adc run above"),
     ("bootstrap and linearity (weights at 3 corners and 20 samples)", "26", 6, 0.5,
-     "linearity in the sar_adc run above; the bootstrap is not built yet"),
+     "in the sar_adc run above; the bootstrap's parts are timed below"),
     ("record, 64 conversions at tt", "1", 20, 3, None),
     ("conversion, 2 inputs at 3 corners and 1 at 40 MS/s", "4", 20, 3, None),
     ("DEL9 fault: macro rebuild, extraction, conversion at 3 corners", "1", 18, 3, None),
-    ("other ADC faults (two DNL, offset, LVS)", "4", 6, 1, "in the sar_adc run above"),
+    ("other ADC faults (two DNL, offset, LVS, two device stress)", "6", 6, 1, "in the sar_adc run above"),
 ]
 # what exists of each item today
-PARTS = {"ADC DRC, LVS and extraction": "sar_comparator, sar_dac and sar_logic, with the comparator's offset and "
-                                       "noise benches and fault and the DAC's linearity bench and three faults, "
-                                       "which the next rows count"}
+PARTS = {"ADC DRC, LVS and extraction": "sar_comparator, sar_dac, sar_bootstrap and sar_logic, with the "
+                                       "comparator's offset and noise benches and fault, the DAC's linearity bench "
+                                       "and three faults, and the bootstrap's stress bench and two faults, which the "
+                                       "next rows count"}
+
+# parts of the sar_adc run that one step added, timed on their own: (part, command)
+STEP = [
+    ("sar_bootstrap's stress bench at 3 corners", "signoff sim signoff/sar_adc.toml bootstrap --out build/budget/bootstrap"),
+    ("the build of one sar_bootstrap fault (every layout, then its extraction)",
+     "python3 -m olicap.build > /dev/null && make -o layouts merged_bootstrap"),
+]
 
 # long runs outside CI that the plan asks to time: (run, command)
 LONG = [
@@ -89,6 +97,11 @@ def main():
         measured = f"{cpu / 60:.2f}" + (f" ({PARTS[item]})" if item in PARTS else "")
         rows.append((item, runs, f"{minutes:g}", f"{gigabytes:g} GB", measured, f"{peak / 1024:.2f} GB", " + ".join(walls)))
 
+    step_rows = []
+    for part, command in STEP:
+        seconds, megabytes, wall = measure(command, arguments.cores)
+        step_rows.append((part, f"``{command}``", f"{seconds / 60:.2f}", f"{megabytes / 1024:.2f} GB", wall))
+
     long_rows = []
     for run, command in LONG:
         seconds, megabytes, wall = measure(command, arguments.cores)
@@ -99,6 +112,7 @@ def main():
     budget = table(("CI item", "runs", "planned CPU-minutes", "planned peak", "measured CPU-minutes", "measured peak",
                     "wall time"), rows)
     long_table = table(("run", "command", "CPU-minutes", "peak", "wall time"), long_rows) if long_rows else ""
+    step_table = table(("part", "command", "CPU-minutes", "peak", "wall time"), step_rows)
 
     text = f"""CI budget
 =========
@@ -116,6 +130,14 @@ one process that ``benches/ci_budget.py`` measured at commit {commit} on {dateti
 An item that grows past its budget is made cheaper first (fewer probed nodes, C-only parasitics
 inside the logic macro, the longest time step that settling allows), never by dropping a corner,
 an input or a fault.
+
+Parts of the sar_adc run
+------------------------
+
+Signoff runs a configuration as a whole, so these parts of the sar_adc run are also timed on their
+own, in the same run and on the same cores. A fault repeats its build and then the rows it fails.
+
+{step_table}
 """
     if long_table:
         text += f"""

@@ -6,8 +6,8 @@ matters, what the design does about it, and the test or run that holds it. "Late
 part of the plan's order of work that will add the test, and until then the part is on
 ``signoff/pending``. Rows R10 to R12 come from a second reading of the plan, and R13 to R16 from a
 review of the block interfaces. The SAR logic step covers R5, R13, R14 and R16 and its own part of
-R7 and R11. The comparator step adds its part of R12, R13 and R15, and the DAC step R1, R8 and its
-part of R14.
+R7 and R11. The comparator step adds its part of R12, R13 and R15, the DAC step R1, R8 and its part
+of R14, and the bootstrapped switch step R3 and its part of R10.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,11 @@ part of R14.
      - Every NMOS with a boosted gate sits in its own p-well in a deep n-well, the well switched
        to the input while tracking and to VSS in hold. PMOS on the boosted node have their n-well
        on their source.
-     - Later step: the bootstrapped switch, row bootstrap_stress at three corners.
+     - Row bootstrap_stress at three corners on the extracted sar_bootstrap, where every device's
+       terminals, wells included, are read from the extracted netlist (doc/bootstrap.rst). Fault
+       ``bootstrap_pwell_on_substrate`` draws the switch without the deep n-well and fails the row
+       by 1.09 V at ss_hot. ``tests/test_bootstrap.py`` checks the bodies in the subcircuit and
+       the deep n-well's frame in the layout.
    * - R4
      - Slack measured to the falling edge, and unfinished bits read as 0, let a conversion cut
        short pass both conversion rows.
@@ -108,8 +112,10 @@ part of R14.
        conversion and the input alternating between 0.4 V and 1.4 V on successive samples,
        recorded through both clock edges at every corner. The switch has to limit gate-to-drain
        stress at the start of tracking as well as gate-to-body.
-     - Later step: the bootstrapped switch and the core. Until then under ``sar_adc:*`` on the
-       pending list.
+     - The bootstrap step: row bootstrap_stress on the extracted switch with its load reset to
+       VCM before four samples and left at the previous sample, the other extreme, before two,
+       through both clock edges at every corner (doc/bootstrap.rst). At most 0.073 V over the
+       supply. Later step: the core measures the row again with the DAC switching.
    * - R11
      - The port table bounds only the high time of CLK_SAMPLE. An ordinary 50 % clock at 20 MS/s
        leaves 25 ns for conversion, but ten decisions at 3.0 ns at ss take 30 ns, so bits 1 and 0

@@ -4,7 +4,7 @@ import argparse
 import pathlib
 
 from olicap import kits
-from olicap.blocks import comparator, dac
+from olicap.blocks import bootstrap, comparator, dac
 from olicap.primitives import guard_ring, mim_array, mirror, pair, transistor
 
 MSB_GROUPS = [("B32", 32), ("B16", 16), ("B8", 8), ("B4", 4), ("B2", 2), ("B1", 1), ("SPARE", 1)]
@@ -19,7 +19,7 @@ MIRROR_LENGTH = {"sky130": 1.0, "sg13g2": 2.0}
 def cells(kit_name):
     kit = kits.load(kit_name)
     shortest = kit.MOS["length"][0]
-    blocks = [comparator.generate(kit), dac.generate(kit)] if kit.NAME == "sky130" else []
+    blocks = [comparator.generate(kit), dac.generate(kit), bootstrap.generate(kit)] if kit.NAME == "sky130" else []
     return [
         mim_array.generate(kit, "mim_msb", MSB_GROUPS, 8, 8),
         mim_array.generate(kit, "mim_lsb", LSB_GROUPS, 2, 4, join="bus" if kit.NAME == "sky130" else None),

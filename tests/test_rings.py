@@ -23,7 +23,8 @@ def ring(built, tmp_path):
 
 
 @pytest.mark.parametrize("name", ["mim_msb", "mim_lsb", "guard_ring", "pair_id_n", "pair_id_p", "pair_cc_n",
-                                  "pair_cc_p", "mirror_n", "nfet_3f", "pfet_4f", "sar_comparator", "sar_dac"])
+                                  "pair_cc_p", "mirror_n", "nfet_3f", "pfet_4f", "sar_comparator", "sar_dac",
+                                  "sar_bootstrap"])
 def test_clean_cells_pass(built, name):
     assert rings.check(built / "gds" / f"{name}.gds") == []
 
@@ -31,7 +32,7 @@ def test_clean_cells_pass(built, name):
 def test_main_passes_clean_cells(built, capsys):
     cells = sorted((built / "gds").glob("*.gds"))
     assert rings.main([str(path) for path in cells]) == 0
-    assert capsys.readouterr().out.count("PASS") == len(cells) == 12
+    assert capsys.readouterr().out.count("PASS") == len(cells) == 13
 
 
 # guard ring

@@ -7,8 +7,9 @@ def tap_width(kit, kind):
     return kit.TAP["width"][kind]
 
 
-def tap_ring(canvas, x0, y0, x1, y1, kind="ptap"):
-    """A closed ring whose outer edge is the box given; returns the inner box."""
+def tap_ring(canvas, x0, y0, x1, y1, kind="ptap", well=True):
+    """A closed ring whose outer edge is the box given; returns the inner box. An ntap ring fills
+    its inside with well unless well is False."""
     tap = canvas.kit.TAP
     width = tap_width(canvas.kit, kind)
     inner = (x0 + width, y0 + width, x1 - width, y1 - width)
@@ -29,7 +30,7 @@ def tap_ring(canvas, x0, y0, x1, y1, kind="ptap"):
         frame(implant, tap["implant_enclosure"])
     for metal in tap["metals"]:
         frame(metal, 0)
-    if kind == "ntap":
+    if kind == "ntap" and well:
         grow = tap["well_enclosure"]
         canvas.box(tap["well"], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
 

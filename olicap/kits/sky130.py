@@ -6,6 +6,7 @@ DBU = 0.001
 # GDS layer and datatype
 LAYERS = {
     "nwell": (64, 20),
+    "dnwell": (64, 18),
     "diff": (65, 20),
     "tap": (65, 44),
     "psdm": (94, 20),

@@ -38,6 +38,7 @@ met or not built yet.
 | nfet_3f, pfet_4f | SKY130, SG13G2 | one transistor (3 fingers, 4 fingers) with its body tied by a guard ring, for LVS of the row drawing alone |
 | sar_comparator | SKY130 | the ADC's comparator: an NMOS integrating preamplifier, a PMOS second stage, a latch and the Valid gate, drawn by olicap/blocks/comparator.py, signed off in signoff/sar_adc.toml for offset and noise |
 | sar_dac | SKY130 | both sides of the ADC's split capacitive DAC with their reference switches, drivers and track switches, drawn by olicap/blocks/dac.py, signed off in signoff/sar_adc.toml for linearity |
+| sar_bootstrap | SKY130 | one side's bootstrapped sampling switch, its NMOS in an isolated p-well inside a deep n-well, drawn by olicap/blocks/bootstrap.py, signed off in signoff/sar_adc.toml for device stress |
 | sar_logic | SKY130 (sky130_fd_sc_hd) | the SAR logic of the ADC: rtl/ synthesised and placed and routed into a 101.2 um by 38.1 um macro, signed off in signoff/sar_adc.toml |
 
 On SKY130 the unit is a 2.0 um by 2.0 um `sky130_fd_pr__cap_mim_m3_1`, and on SG13G2 a 2.0 um by
@@ -53,16 +54,17 @@ built into build/sg13g2/ and signed off in signoff/prims_sg13g2.toml.
 | `make rings` | `python3 -m olicap.checks.rings` on every cell of both kits, the guard and dummy ring check |
 | `make rules` | `python3 -m olicap.checks.sg13g2_rules FILE.gds` on every SG13G2 cell: LU.b and the spaces beside wide metal lines |
 | `make macro` | synthesises and places and routes rtl/ with flow/config.mk into build/macro/: the GDS with the kit cells, the routed netlist, its SPICE schematic and sar_delay's gate-level netlist, then runs the routed netlist through the every-code check in Icarus (flow/gatesim.py) |
-| `make merged` | `signoff extract` of sar_comparator and sar_dac, then `python3 -m olicap.netlist` merges the meshes of their supply rings into build/merged/sar_comparator.spice and build/merged/sar_dac.spice, the netlists that sign-off simulates |
+| `make merged` | `signoff extract` of sar_comparator, sar_dac and sar_bootstrap, then `python3 -m olicap.netlist` merges the meshes of their supply rings into build/merged/sar_comparator.spice, build/merged/sar_dac.spice and build/merged/sar_bootstrap.spice, the netlists that sign-off simulates (`make merged_bootstrap` and the like for one cell) |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `python3 benches/comparator_char.py` | decision time, clear time, metastability window, energy and kickback of the extracted comparator, outside CI, into build/comparator_char/report.rst |
+| `python3 benches/bootstrap_char.py` | tracking error, distortion, pedestal, hold leakage and power of the extracted bootstrapped switch, outside CI, into build/bootstrap_char/report.rst |
 | `python3 -m olicap.checks.sar_sequence RECORD` | the every-code check of a record of the logic's switching against the MCS model |
 | `python3 -m olicap.model --weights FILE.json` | DNL, INL, missing codes, the sine-histogram cross-check and ENOB of the behavioural SAR loop for a set of DAC capacitances (`--ideal` for binary ones) |
 | `python3 benches/dac_weights.py LOG NETLISTS OUT.json` | such a file from a mim_array run and the extracted arrays |
 | `python3 -m olicap.model.yield_study` | the linearity yield under unit mismatch for both SKY130 mismatch models, of ideal weights and of the extracted DAC's weights (tests/cases/linearity_yield/sar_dac_tt.json), written to doc/linearity_yield.rst |
 | `make test` | pytest |
 
-See doc/primitives.rst for the cells and their measured figures, doc/comparator.rst for the comparator, doc/dac.rst for the DAC, doc/sg13g2_rules.rst for the
+See doc/primitives.rst for the cells and their measured figures, doc/comparator.rst for the comparator, doc/dac.rst for the DAC, doc/bootstrap.rst for the bootstrapped switch, doc/sg13g2_rules.rst for the
 SG13G2 rule script, doc/model.rst for the behavioural model and the MCS model,
 doc/linearity_yield.rst for the yield under mismatch, doc/design_review.rst for the review of the plan, and doc/ci_budget.rst for
 the time that CI takes.
