@@ -1,18 +1,16 @@
 """Characterisation of sar_bootstrap, through signoff's simulation set-up."""
 
 import argparse
-import hashlib
 import math
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import time
 import tomllib
 
 import numpy
+
+from olicap import characterise
+from olicap.characterise import CharError, digest, grid, source
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/bootstrap_char.toml"
@@ -54,41 +52,14 @@ RUNS = [
     ("power", ("char_power",), ("tt",), 1),
 ]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # ngspice's error lines and an aborted analysis; figure names such as error_mv_cm_low don't match
 NGSPICE_ERROR = re.compile(r"(?i)^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted")
-
-
-class CharError(Exception):
-    pass
 
 
 # reading the logs
 
 def figures(text, names, where):
-    """The value of each name from its one `name = number` line of an ngspice log."""
-    for line in text.splitlines():
-        if NGSPICE_ERROR.search(line):
-            raise CharError(f"{where}: ngspice reports an error: {line.strip()!r}")
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = re.match(r"^\s*(\w+)\s*=(.*)$", line)
-        if not match or match[1] not in names:
-            continue
-        name, rest = match[1], match[2].strip()
-        if name in found:
-            raise CharError(f"{where}: {name} is printed twice (line {number})")
-        if not re.fullmatch(NUMBER, rest):
-            raise CharError(f"{where}: line {number} gives {name} no number: {line.strip()!r}")
-        value = float(rest)
-        if not math.isfinite(value):
-            raise CharError(f"{where}: {name} is not finite on line {number}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
-        raise CharError(f"{where}: the log gives no {shown}")
-    return found
+    return characterise.figures(text, names, where, NGSPICE_ERROR)
 
 
 def netlist(path, schematic):
@@ -306,23 +277,6 @@ def failures(results):
 
 # the report
 
-def grid(header, rows):
-    """A reStructuredText grid table."""
-    cells = [header] + rows
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-
-    def line(mark):
-        return "+" + "+".join(mark * (width + 2) for width in widths) + "+"
-
-    def row(values):
-        return "|" + "|".join(f" {value:<{width}} " for value, width in zip(values, widths)) + "|"
-
-    out = [line("-"), row(header), line("=")]
-    for values in rows:
-        out += [row(values), line("-")]
-    return "\n".join(out)
-
-
 STEP_TEXT = {"cm_low": "0.9 to 0.4 V", "cm_high": "0.9 to 1.4 V", "low_high": "0.4 to 1.4 V",
              "high_low": "1.4 to 0.4 V"}
 
@@ -455,25 +409,6 @@ def report(results, source, view, failed, config=CONFIG):
 
 # provenance
 
-def digest(path):
-    try:
-        return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()[:12]
-    except OSError as error:
-        raise CharError(f"can't read {path}: {error}") from None
-
-
-def source(root, netlist_digest):
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise CharError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-        return done.stdout
-
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    changes = " with changes" if git("status", "--porcelain").strip() else ""
-    return f"commit {commit}{changes}, netlist {netlist_digest}"
-
-
 # simulation
 
 def command(config, benches, corners, cores, folder, schematic):
@@ -483,43 +418,10 @@ def command(config, benches, corners, cores, folder, schematic):
 
 def simulate(config, work, cores, schematic):
     """Runs the signoff sim calls within the core count; returns each bench's log by (bench, corner)."""
-    if shutil.which("signoff") is None:
-        raise CharError("signoff is not on the PATH")
-    work.mkdir(parents=True, exist_ok=True)
-    pending = [(name, benches, corners, min(wanted, cores)) for name, benches, corners, wanted in RUNS]
-    running, failed = [], []
-    while pending or running:
-        free = cores - sum(used for _, _, used, _ in running)
-        for job in list(pending):
-            if job[3] <= free:
-                name, benches, corners, used = job
-                log = open(work / f"{name}.log", "w")
-                process = subprocess.Popen(command(config, benches, corners, used, work / name, schematic), cwd=ROOT,
-                                           stdout=log, stderr=subprocess.STDOUT, text=True,
-                                           env=os.environ | {"OMP_NUM_THREADS": "1"})
-                running.append((process, log, used, job))
-                pending.remove(job)
-                free -= used
-        time.sleep(0.5)
-        for entry in list(running):
-            process, log, _, job = entry
-            if process.poll() is not None:
-                log.close()
-                running.remove(entry)
-                if process.returncode != 0:
-                    failed.append(f"signoff sim for {job[0]} exited {process.returncode}; see {work / job[0]}.log")
-    if failed:
-        raise CharError("\n".join(failed))
-    logs = {}
-    for name, benches, corners, _ in RUNS:
-        for bench in benches:
-            for corner in corners:
-                path = work / name / "spec" / bench / corner / "run.log"
-                try:
-                    logs[(bench, corner)] = path.read_text(errors="replace")
-                except OSError as error:
-                    raise CharError(f"can't read {path}: {error}") from None
-    return logs
+    def run(benches, corners, used, folder):
+        return command(config, benches, corners, used, folder, schematic)
+
+    return characterise.simulate(RUNS, run, ROOT, work, cores)
 
 
 def analyse(logs):

@@ -1,15 +1,13 @@
 """Characterisation of sar_comparator on its extracted netlist, through signoff's simulation set-up."""
 
 import argparse
-import hashlib
 import math
 import pathlib
-import re
-import shutil
-import subprocess
 import sys
-import time
 import tomllib
+
+from olicap import characterise
+from olicap.characterise import CharError, digest, figures, grid, source
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/comparator_char.toml"
@@ -32,36 +30,7 @@ RUNS = [
     ("typical", ("char_energy", "char_kickback"), ("tt",), 2),
 ]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class CharError(Exception):
-    pass
-
-
 # reading the logs
-
-def figures(text, names, where):
-    """The value of each name from its one `name = number` line of an ngspice log."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = re.match(r"^\s*(\w+)\s*=(.*)$", line)
-        if not match or match[1] not in names:
-            continue
-        name, rest = match[1], match[2].strip()
-        if name in found:
-            raise CharError(f"{where}: {name} is printed twice (line {number})")
-        if not re.fullmatch(NUMBER, rest):
-            raise CharError(f"{where}: line {number} gives {name} no number: {line.strip()!r}")
-        value = float(rest)
-        if not math.isfinite(value):
-            raise CharError(f"{where}: {name} is not finite on line {number}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CharError(f"{where}: the log gives no {', '.join(missing)}")
-    return found
-
 
 def supplies(path):
     """The supply of each corner this script runs, from the limits file."""
@@ -173,23 +142,6 @@ def kickback(text, vdd, where):
 
 # the report
 
-def grid(header, rows):
-    """A reStructuredText grid table."""
-    cells = [header] + rows
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-
-    def line(mark):
-        return "+" + "+".join(mark * (width + 2) for width in widths) + "+"
-
-    def row(values):
-        return "|" + "|".join(f" {value:<{width}} " for value, width in zip(values, widths)) + "|"
-
-    out = [line("-"), row(header), line("=")]
-    for values in rows:
-        out += [row(values), line("-")]
-    return "\n".join(out)
-
-
 def size_text(size):
     return f"{size:g} LSB"
 
@@ -278,25 +230,6 @@ def report(results, source):
 
 # provenance
 
-def digest(path):
-    try:
-        return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()[:12]
-    except OSError as error:
-        raise CharError(f"can't read {path}: {error}") from None
-
-
-def source(root, netlist_digest):
-    def git(*arguments):
-        done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise CharError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-        return done.stdout
-
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    changes = " with changes" if git("status", "--porcelain").strip() else ""
-    return f"commit {commit}{changes}, netlist {netlist_digest}"
-
-
 # simulation
 
 def command(benches, corners, cores, folder):
@@ -305,42 +238,7 @@ def command(benches, corners, cores, folder):
 
 def simulate(work, cores):
     """Runs the signoff sim calls within the core count; returns each bench's log by (bench, corner)."""
-    if shutil.which("signoff") is None:
-        raise CharError("signoff is not on the PATH")
-    work.mkdir(parents=True, exist_ok=True)
-    pending = [(name, benches, corners, min(wanted, cores)) for name, benches, corners, wanted in RUNS]
-    running, failures = [], []
-    while pending or running:
-        free = cores - sum(used for _, _, used, _ in running)
-        for job in list(pending):
-            if job[3] <= free:
-                name, benches, corners, used = job
-                log = open(work / f"{name}.log", "w")
-                process = subprocess.Popen(command(benches, corners, used, work / name), cwd=ROOT, stdout=log,
-                                           stderr=subprocess.STDOUT, text=True)
-                running.append((process, log, used, job))
-                pending.remove(job)
-                free -= used
-        time.sleep(0.5)
-        for entry in list(running):
-            process, log, _, job = entry
-            if process.poll() is not None:
-                log.close()
-                running.remove(entry)
-                if process.returncode != 0:
-                    failures.append(f"signoff sim for {job[0]} exited {process.returncode}; see {work / job[0]}.log")
-    if failures:
-        raise CharError("\n".join(failures))
-    logs = {}
-    for name, benches, corners, _ in RUNS:
-        for bench in benches:
-            for corner in corners:
-                path = work / name / "spec" / bench / corner / "run.log"
-                try:
-                    logs[(bench, corner)] = path.read_text(errors="replace")
-                except OSError as error:
-                    raise CharError(f"can't read {path}: {error}") from None
-    return logs
+    return characterise.simulate(RUNS, command, ROOT, work, cores)
 
 
 def analyse(logs, vdd):

@@ -5,7 +5,7 @@ sar_bootstrap is the sampling switch of one side of the ADC: an NMOS whose gate 
 input plus about VDD while CLK is high, after the paper's references 13 and 14 ("Ultra-low power
 10-bit 50-90 MSps SAR ADCs in 65 nm CMOS for multi-channel ASICs", section 2). The tile has one
 for each side, from VINP to TOPP and from VINN to TOPN. ``olicap/blocks/bootstrap.py`` writes its
-layout and its subcircuit from one parameter set (``SIZES``). The cell is 21.2 um by 94.5 um.
+layout and its subcircuit from one parameter set (``SIZES``). The cell is 22.8 um by 94.5 um.
 
 Ports
 -----
@@ -159,11 +159,100 @@ extracted gate voltage, so about 51 Ohm of the extracted 178 Ohm is the contacts
 Characterisation
 ----------------
 
-``benches/bootstrap_char.py`` runs the decks of ``benches/bootstrap_char.toml`` on the extracted
-switch through ``signoff sim`` and writes ``build/bootstrap_char/report.rst``.
+``python3 benches/bootstrap_char.py`` runs the decks of ``benches/bootstrap_char.toml`` on the
+extracted switch through ``signoff sim`` and writes ``build/bootstrap_char/report.rst``. Each switch
+drives 788 fF from an ideal input at 20 MS/s with 12.5 ns of tracking. The figures below are from
+its run at commit 04c63c4 (netlist digest 9f8de5c5ec13).
+
+Tracking error
+~~~~~~~~~~~~~~
+
+The load starts at VCM or at the other extreme, and the error is v(VOUT) - v(VIN) just before CLK
+falls. A quarter of an LSB is 0.49 mV.
+
+==============================================  =========  =========  =========
+figure                                          tt         ss_hot     ff_cold
+==============================================  =========  =========  =========
+largest error after 12.5 ns of the four steps   0.4 nV     17 nV      0.2 nV
+last time the error exceeds 0.49 mV             2.21 ns    3.72 ns    1.50 ns
+==============================================  =========  =========  =========
+
+The error at the end of tracking is far below the limit at every corner, so the settling time is
+the margin: 3.72 ns of the 12.5 ns at ss_hot. Most of it is the gate's boost. In the stress bench at
+ss_hot G reaches 95 % of its final value 3.1 ns after CLK rises, since MI is narrow. The load's own
+time constant is 260 Ohm x 788 fF = 205 ps, so a 1 V step needs 7.6 of them, 1.6 ns, and the load
+follows the gate while it rises.
+
+Distortion
+~~~~~~~~~~
+
+Two switches sample a full-scale sine, 0.5 V about VCM on each side in opposite phase, in a
+coherent record of 64 samples over 3 cycles (937.5 kHz, near a tenth of the Nyquist frequency).
+Each load is reset to VCM before each tracking phase and read 5 ns after CLK falls. The ENOB is
+what the SINAD of the sampled values alone allows.
+
+========  ==========  =========  ==========  ==========  =====================
+corner    signal      SFDR (dB)  SINAD (dB)  ENOB (bit)  largest spur
+========  ==========  =========  ==========  ==========  =====================
+tt        P - N       84.7       84.4        13.73       third harmonic
+tt        P alone     77.9       76.4        12.40       second harmonic
+ss_hot    P - N       86.9       85.8        13.96       third harmonic
+ss_hot    P alone     76.0       75.0        12.17       second harmonic
+========  ==========  =========  ==========  ==========  =====================
+
+The differential samples cancel the even harmonics of each side. The script's tests compare its
+SFDR and SINAD with the closed forms for a sine and one harmonic of known level.
+
+Pedestal
+~~~~~~~~
+
+The pedestal is the held value 5 ns after CLK falls less the tracked value just before, for DC
+inputs from 0.4 V to 1.4 V. On one side at tt it runs from -11.0 mV at 0.4 V to -16.2 mV at 1.4 V,
+a slope of -5.2 mV/V with at most 82 uV off the straight line. At ss_hot the slope is -5.9 mV/V
+with 83 uV off it. The common part moves both top plates together, and the differential part is
+a straight line, a gain error of 0.52 % at tt and 0.59 % at ss_hot, with at most 58 uV off it.
+
+As a hand check at mid-scale, half of MS's channel charge, 8.3 fF/um2 x 1.2 um2 x (1.46 V - 0.45 V)
+= 10 fC, gives 6.4 mV on 788 fF, and the gate's swing of about 1.35 V below the point where MS
+turns off couples a further 4.4 mV through 2.6 fF of overlap on the VOUT side: 10.8 mV against
+13.4 mV simulated. The slope comes mostly from that overlap, 2.6 fF / 788 fF = 3.3 mV/V, and from
+the boost falling about 60 mV per volt of input through the extracted capacitance from T and G to
+VDD and VSS, 0.8 mV/V: 4.1 mV/V against 5.2 mV/V simulated.
+
+Hold
+~~~~
+
+At ss_hot, over the 32 ns of a conversion, one side holds 0.4 V and the other 1.4 V while the
+inputs move 1 V to the other extreme 2 ns after CLK falls. Leakage moves each held value by
+-1.9 uV (-1.86 uV and -1.78 uV). As a second simulation, MS's four fingers alone with the geometry
+of the extraction, its gate and p-well at VSS, draw 38 pA and 42 pA from the held plate in the
+same two states, which is -1.3 uV and -1.4 uV over 27 ns on 788 fF.
+
+The input's own step couples onto the held value far more: +2.61 mV and -2.71 mV on the two sides,
+5.3 mV differential, for the 1 V step. The extraction puts 2.1 fF between VIN and VOUT, mostly the
+alternating source and drain columns of MS's fingers, and 2.1 fF / 790 fF is 2.7 mV per volt. In
+the ADC the input keeps moving while the conversion runs. A full-scale sine near a tenth of the
+Nyquist frequency moves the differential input by up to about 0.2 V in 32 ns, which puts about
+0.5 mV, a quarter of an LSB, on the top plates by the last decisions.
+
+Power
+~~~~~
+
+Both switches at 20 MS/s and tt, with complementary inputs and the loads reset before each
+tracking phase, draw 24.7 uW from VDD with the inputs alternating between 0.4 V and 1.4 V, and
+24.8 uW with the sine, against a budget of 40 uW. CLK comes from an ideal source that drives only
+gates, and it takes back 0.4 uW through the coupling of CLK to nodes that VDD drives in step with
+it. As a second simulation, the stress bench's VDD current over three whole periods at tt gives
+12.34 uW for one switch.
 
 Open items
 ----------
 
 - The stress row is measured here on the switch alone with a capacitor for the DAC. sar_core will
   measure it again with the DAC switching.
+- The input couples 2.7 mV per volt onto the held sample, 0.27 % of the input's change while the
+  conversion runs. sar_core can cancel most of it with an off NMOS of the same size from each side's
+  input to the other side's top plate, since the two inputs move in opposite directions. The cell's
+  interface has one input, so this is not done inside it.
+- A 64-sample record folds harmonics above the tenth onto the bins of lower ones, and the 63rd and
+  65th onto the signal's own bin. ``tests/test_bootstrap_char.py`` lists this as an expected miss.

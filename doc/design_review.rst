@@ -50,8 +50,8 @@ of R14, and the bootstrapped switch step R3 and its part of R10.
      - Row bootstrap_stress at three corners on the extracted sar_bootstrap, where every device's
        terminals, wells included, are read from the extracted netlist (doc/bootstrap.rst). Fault
        ``bootstrap_pwell_on_substrate`` draws the switch without the deep n-well and fails the row
-       by 1.08 V at ss_hot (the fault check of CI at commit cf8ce75). ``tests/test_bootstrap.py`` checks the bodies in the subcircuit and
-       the deep n-well's frame in the layout.
+       by 1.08 V at ss_hot (the fault check of CI at commit cf8ce75). ``tests/test_bootstrap.py``
+       checks the bodies in the subcircuit and the deep n-well's frame in the layout.
    * - R4
      - Slack measured to the falling edge, and unfinished bits read as 0, let a conversion cut
        short pass both conversion rows.

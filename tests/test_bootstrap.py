@@ -1,7 +1,5 @@
 import os
-import pathlib
 import re
-import shutil
 import subprocess
 
 import klayout.db as kdb
@@ -11,8 +9,8 @@ from benches import sar_logic_char as char
 from olicap import kits
 from olicap.blocks import bootstrap
 from olicap.checks import rings
+from tests.cases.faults import patched_spice
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = kits.load("sky130")
 
 
@@ -144,14 +142,7 @@ def test_the_gate_rides_the_input_by_nearly_vdd(drawn, tmp_path, vin):
 # planted faults: each patch applies to a copy and changes what its entry says
 
 def patched(tmp_path, name):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT / "olicap", copy / "olicap")
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    script = ("import sys; sys.path.insert(0, '.'); from olicap import kits; from olicap.blocks import bootstrap;"
-              "print(bootstrap.generate(kits.load('sky130')).spice)")
-    return subprocess.run(["python3", "-c", script], cwd=copy, check=True, capture_output=True, text=True).stdout
+    return patched_spice(tmp_path, name, "bootstrap")
 
 
 def test_substrate_fault_puts_the_switch_on_vss(tmp_path):

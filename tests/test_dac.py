@@ -1,5 +1,4 @@
 import os
-import shutil
 import re
 import subprocess
 import sys
@@ -10,6 +9,7 @@ from olicap import kits
 from olicap.blocks import dac
 from olicap.checks import rings
 from tests.cases.decks import ROOT
+from tests.cases.faults import patched_spice
 
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -104,14 +104,7 @@ def test_each_control_moves_its_capacitor_on_both_sides(drawn, tmp_path):
 # planted faults: each patch applies to a copy and changes what its entry says
 
 def patched(tmp_path, name):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT / "olicap", copy / "olicap")
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    script = ("import sys; sys.path.insert(0, '.'); from olicap import kits; from olicap.blocks import dac;"
-              "print(dac.generate(kits.load('sky130')).spice)")
-    return subprocess.run(["python3", "-c", script], cwd=copy, check=True, capture_output=True, text=True).stdout
+    return patched_spice(tmp_path, name, "dac")
 
 
 def test_msb_unit_fault_moves_one_32c_unit_to_the_spare(tmp_path):
