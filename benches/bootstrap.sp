@@ -1,6 +1,6 @@
 * bootstrap: terminal voltages of every device of sar_bootstrap through both clock edges, and its on-resistance at mid-scale
-* The switch drives one side of the DAC: the sampling capacitance of the extracted sar_dac at
-* ss_hot, the largest of the three corners, with the top plate's parasitic. The input alternates
+* The switch drives 788 fF, just above one side of the DAC: 783.9 fF of sampling capacitance with
+* the top plate's parasitic on the extracted sar_dac at ss_hot, the largest corner. The input alternates
 * between 0.4 V and 1.4 V on successive samples at 20 MS/s with the shortest tracking phase.
 * Samples 1 to 4 start from the load reset to VCM, as the tracking phase does after a conversion
 * that ends near VCM. Samples 5 and 6 start from the previous sample, the other extreme, which is

@@ -294,8 +294,8 @@ def report(results, source, view, failed, config=CONFIG):
     lines = ["Bootstrapped switch characterisation", "====================================", "",
              f"Written by benches/bootstrap_char.py from {config}.", "",
              f"We simulate sar_bootstrap on {netlist_text}, through signoff's own simulation set-up at the",
-             "corners of the ADC's limits file. Each switch drives 788 fF, one side of the DAC at ss_hot with its",
-             "top plate's parasitic, from an ideal input. CLK runs at 20 MS/s and is high for 12.5 ns from the",
+             "corners of the ADC's limits file. Each switch drives 788 fF, just above one side of the DAC at ss_hot",
+             "(783.9 fF with its top plate's parasitic), from an ideal input. CLK runs at 20 MS/s and is high for 12.5 ns from the",
              "start of its rise to the start of its fall, and the falling edge samples. 1 LSB is 1.953 mV at the",
              "input. The Run column names the bench, the corner, the project's commit and the first 12 hex digits",
              "of the sha256 of the simulated netlist.", ""]

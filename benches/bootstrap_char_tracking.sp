@@ -1,6 +1,6 @@
 * bootstrap_char_tracking: tracking error of sar_bootstrap after the shortest tracking phase, for the four worst steps
-* The switch drives one side of the DAC, 788 fF (the extracted sar_dac at ss_hot with the top plate's
-* parasitic), from an ideal input. CLK runs at the sample rate and is high for 12.5 ns from the start of
+* The switch drives 788 fF, just above one side of the DAC (783.9 fF on the extracted sar_dac at
+* ss_hot with the top plate's parasitic), from an ideal input. CLK runs at the sample rate and is high for 12.5 ns from the start of
 * its rise to the start of its fall. Before each tracking phase an ideal switch presets the load for
 * 3 ns, and the input moves in the hold phase before. Sample 0 tracks VCM from VCM and warms the
 * circuit up. Samples 1 and 2 start from VCM, as after a conversion, and samples 3 and 4 from the

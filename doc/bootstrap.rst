@@ -104,8 +104,9 @@ Device stress
 -------------
 
 ``benches/bootstrap.sp``, bench ``bootstrap`` of ``signoff/sar_adc.toml``, drives the extracted
-switch with a load of 788 fF, the sampling capacitance of one side of the extracted DAC at ss_hot,
-the largest of the three corners (``linearity`` bench, ``sampling_p_ff``). The input alternates
+switch with a load of 788 fF, just above the sampling capacitance of one side of the extracted DAC
+at ss_hot, the largest of the three corners: 783.9 fF there and 654.3 fF at tt (``signoff sim
+signoff/sar_adc.toml linearity --samples 0``, ``sampling_p_ff``). The input alternates
 between 0.4 V and 1.4 V on successive samples at 20 MS/s, changing in the middle of each hold
 phase, and CLK is high for 12.5 ns with 100 ps edges. Samples 1 to 4 start with the load reset to
 VCM, as after a conversion. Samples 5 and 6 start from the previous sample, the other extreme,
