@@ -77,20 +77,11 @@ build/macro/sar_logic_report.txt: $(MACRO_RUN)/6_final.gds flow/report.tcl
 # the meshes slow ngspice about five times and change no figure
 merged: merged_comparator merged_dac merged_bootstrap
 
-merged_comparator: layouts
-	signoff extract signoff/sar_adc.toml sar_comparator -D comparator_netlist=
+# merged_CELL for sar_CELL, whose netlist entry in [vars] is CELL_netlist
+merged_comparator merged_dac merged_bootstrap: merged_%: layouts
+	signoff extract signoff/sar_adc.toml sar_$* -D $*_netlist=
 	mkdir -p build/merged
-	$(PYTHON) -m olicap.netlist build/extracted/sar_comparator.spice --net VDD --net VSS --out build/merged/sar_comparator.spice
-
-merged_dac: layouts
-	signoff extract signoff/sar_adc.toml sar_dac -D dac_netlist=
-	mkdir -p build/merged
-	$(PYTHON) -m olicap.netlist build/extracted/sar_dac.spice --net VDD --net VSS --out build/merged/sar_dac.spice
-
-merged_bootstrap: layouts
-	signoff extract signoff/sar_adc.toml sar_bootstrap -D bootstrap_netlist=
-	mkdir -p build/merged
-	$(PYTHON) -m olicap.netlist build/extracted/sar_bootstrap.spice --net VDD --net VSS --out build/merged/sar_bootstrap.spice
+	$(PYTHON) -m olicap.netlist build/extracted/sar_$*.spice --net VDD --net VSS --out build/merged/sar_$*.spice
 
 signoff: layouts rings rules macro merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -17,11 +17,10 @@ inverters, each net on met2 tracks out to a met3 joiner at the sides.
 
 import klayout.db as kdb
 
-from olicap.blocks.dac import paste
 from olicap.draw import mos
-from olicap.draw.geometry import Canvas
+from olicap.draw.geometry import Canvas, paste
 from olicap.draw.rings import RING_MARGIN, tap_ring, tap_width
-from olicap.draw.rowcell import D, RowSpec, Size, fingers, half_width, stack, tap_strip
+from olicap.draw.rowcell import D, RowSpec, Size, fingers, half_width, schematic, stack, tap_strip
 from olicap.primitives import Drawn
 
 PORTS = ["VIN", "VOUT", "CLK", "VDD", "VSS"]
@@ -184,12 +183,7 @@ def generate(kit, name="sar_bootstrap", sizes=SIZES):
         placed[region] = [(kind, low + shift, high + shift) for kind, low, high in boxes]
         strips += [y + shift for y in section_strips]
         for kind, body in bodies.items():
-            by_size = {}
-            for spec, row in rows:
-                if spec.kind == kind:
-                    by_size.setdefault((spec.finger_width, spec.length), []).append(row)
-            for (finger_width, length), group in sorted(by_size.items()):
-                devices += mos.schematic_devices(group, kind, kit, finger_width, length, body)
+            devices += schematic(rows, kind, kit, body)
         floor = boxes[-1][2] + shift + room[region] + after[region]
 
     def around(region, low, high):

@@ -13,7 +13,7 @@ turns on first, and the latch pulls QP low (OUTP high) when INP is above INN.
 from olicap.draw import mos
 from olicap.draw.geometry import Canvas
 from olicap.draw.rings import RING_MARGIN, tap_ring, tap_width
-from olicap.draw.rowcell import D, RowSpec, Size, fingers, half_width, one_width, stack, tap_strip
+from olicap.draw.rowcell import D, RowSpec, Size, fingers, half_width, one_width, schematic, stack, tap_strip
 from olicap.primitives import Drawn
 
 PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VALID", "VDD", "VSS"]
@@ -199,15 +199,7 @@ def generate(kit, name="sar_comparator", sizes=SIZES):
     canvas.pin(metal, "VSS", -0.5, low, 0.5, low + ring)
     canvas.pin(metal, "VDD", -0.5, wells[0][1], 0.5, wells[0][1] + ring)
 
-    devices = []
-    for kind in ("nfet", "pfet"):
-        body = "VSS" if kind == "nfet" else "VDD"
-        by_size = {}
-        for spec, row in rows:
-            if spec.kind == kind:
-                by_size.setdefault((spec.finger_width, spec.length), []).append(row)
-        for (finger_width, length), group in sorted(by_size.items()):
-            devices += mos.schematic_devices(group, kind, kit, finger_width, length, body)
+    devices = schematic(rows, "nfet", kit, "VSS") + schematic(rows, "pfet", kit, "VDD")
     spice = "\n".join([f"* {name}: written by olicap.blocks.comparator", f".subckt {name} {' '.join(PORTS)}",
                        *devices, ".ends"]) + "\n"
     declaration = {"cell": name, "kit": kit.NAME, "guard_ring": {"kind": "ptap", "net": "VSS"}}

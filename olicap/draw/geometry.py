@@ -60,3 +60,48 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+def paste(target, source, trans, labels=None, pins=()):
+    """Copy every shape of source's top cell into target's, moved by trans. Labels are renamed by
+    the labels map and dropped where it misses them, and pin shapes are kept only under the new
+    names in pins. Returns every label of source as {text: [(metal, x, y)]}, moved."""
+    labels = labels or {}
+    kit = target.kit
+    pin_layers = {name for name in kit.LAYERS if name.endswith(".pin")}
+    kept_pins = []
+    for name in kit.LAYERS:
+        if name.endswith(".label") or name in pin_layers:
+            continue
+        index = source.layout.find_layer(*kit.LAYERS[name])
+        if index is None:
+            continue
+        for shape in source.cell.shapes(index).each():
+            target.cell.shapes(target.layer(name)).insert(shape.dpolygon.transformed(trans) if not shape.is_box()
+                                                          else shape.dbox.transformed(trans))
+    found = {}
+    for name in kit.LAYERS:
+        if not name.endswith(".label"):
+            continue
+        index = source.layout.find_layer(*kit.LAYERS[name])
+        if index is None:
+            continue
+        metal = name[:-len(".label")]
+        for shape in source.cell.shapes(index).each():
+            text = shape.dtext.transformed(trans)
+            found.setdefault(shape.dtext.string, []).append((metal, text.x, text.y))
+            new = labels.get(shape.dtext.string)
+            if new:
+                target.cell.shapes(target.layer(name)).insert(kdb.DText(new, kdb.DTrans(text.x, text.y)))
+                if new in pins:
+                    kept_pins.append((metal, text.x, text.y))
+    for metal, x, y in kept_pins:
+        pin = f"{metal}.pin"
+        index = source.layout.find_layer(*kit.LAYERS[pin])
+        if index is None:
+            continue
+        for shape in source.cell.shapes(index).each():
+            box = shape.dbox.transformed(trans)
+            if box.contains(kdb.DPoint(x, y)):
+                target.cell.shapes(target.layer(pin)).insert(box)
+    return found

@@ -178,6 +178,19 @@ def stack(canvas, sections, ends, floors=None):
     return rows, pieces, boxes, strips
 
 
+def schematic(rows, kind, kit, body):
+    """The schematic lines of the devices of one kind among rows (spec, row), with the body given,
+    one group a finger width and length."""
+    by_size = {}
+    for spec, row in rows:
+        if spec.kind == kind:
+            by_size.setdefault((spec.finger_width, spec.length), []).append(row)
+    devices = []
+    for (finger_width, length), group in sorted(by_size.items()):
+        devices += mos.schematic_devices(group, kind, kit, finger_width, length, body)
+    return devices
+
+
 def tap_strip(canvas, x0, x1, y, width):
     """A ptap strip across the cell, its ends on the centre lines of the ring's sides, with
     contacts kept clear of the ring's own."""
