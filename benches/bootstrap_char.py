@@ -10,6 +10,7 @@ import tomllib
 import numpy
 
 from olicap import characterise
+from olicap.model import spectrum as spectrum_model
 from olicap.characterise import CharError, digest, grid, source
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -150,22 +151,17 @@ def spectrum(samples, cycles):
         raise CharError(f"{count} samples over {cycles} cycles is no coherent record")
     if not numpy.all(numpy.isfinite(values)):
         raise CharError("the record has a value that is not finite")
-    # power of each one-sided bin, a sine of amplitude A giving A**2 / 2
-    power = numpy.abs(numpy.fft.rfft(values)) ** 2 / count ** 2
-    power[1:count // 2] *= 2
-    power[0] = 0.0
-    signal = power[cycles]
-    others = power.copy()
-    others[cycles] = 0.0
-    spur = int(numpy.argmax(others))
-    if not signal > others[spur]:
+    # a sine of amplitude A has 2 |X| / N in its bin
+    amplitude = 2 * abs(numpy.fft.rfft(values)[cycles]) / count
+    try:
+        found = spectrum_model.analyse(values, cycles)
+    except ValueError as error:
+        raise CharError(f"the record can't be analysed: {error}") from None
+    spur = found["spur_bin"]
+    if not found["sfdr_db"] > 0:
         raise CharError(f"bin {spur}, not the sine's bin {cycles}, is the largest in the record")
-    if others.sum() <= 0:
-        raise CharError("the record has no noise or distortion at all, so it can't be a simulated one")
-    sinad = 10 * math.log10(signal / others.sum())
-    return {"amplitude": math.sqrt(2 * signal), "sfdr_db": 10 * math.log10(signal / others[spur]),
-            "sinad_db": sinad, "enob": (sinad - 1.76) / 6.02, "spur_bin": spur,
-            "spur_harmonic": harmonic_at(spur, cycles, count)}
+    return {"amplitude": amplitude, "sfdr_db": found["sfdr_db"], "sinad_db": found["sinad_db"],
+            "enob": found["enob_bits"], "spur_bin": spur, "spur_harmonic": harmonic_at(spur, cycles, count)}
 
 
 def distortion(text, where):

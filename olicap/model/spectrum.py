@@ -29,7 +29,8 @@ def record(converter, rng=None, points=POINTS, cycles=CYCLES, level_db=LEVEL_DB,
 
 
 def analyse(codes, cycles=CYCLES):
-    """SINAD and SFDR in dB, and ENOB = (SINAD - 1.76) / 6.02, with no correction for the level."""
+    """SINAD and SFDR in dB, ENOB = (SINAD - 1.76) / 6.02 with no correction for the level, and
+    the bin of the largest spur."""
     codes = np.asarray(codes, float)
     points = codes.size
     if codes.ndim != 1 or points < 8 or points % 2 or not 0 < cycles < points // 2:
@@ -37,9 +38,11 @@ def analyse(codes, cycles=CYCLES):
     spectrum = np.abs(np.fft.rfft(codes)) ** 2
     spectrum[1:-1] *= 2
     signal = spectrum[cycles]
-    rest = np.delete(spectrum, [0, cycles])
+    rest = spectrum.copy()
+    rest[[0, cycles]] = 0.0
     if signal <= 0 or rest.sum() <= 0:
         raise ValueError("the record has no signal or no noise to compare")
+    spur = int(np.argmax(rest))
     sinad = 10 * math.log10(signal / rest.sum())
-    sfdr = 10 * math.log10(signal / rest.max())
-    return {"sinad_db": sinad, "sfdr_db": sfdr, "enob_bits": (sinad - 1.76) / 6.02}
+    sfdr = 10 * math.log10(signal / rest[spur])
+    return {"sinad_db": sinad, "sfdr_db": sfdr, "enob_bits": (sinad - 1.76) / 6.02, "spur_bin": spur}
