@@ -15,7 +15,8 @@ port  direction  description
 ====  =========  ==================================================================
 VIN   input      the side's input, 0.4 V to 1.4 V at full scale
 VOUT  inout      the DAC's top plate (TOPP or TOPN)
-CLK   input      CLK_SAMPLE: high tracks, the falling edge samples, low holds
+CLK   input      CLK_SAMPLE: high tracks, the falling edge samples, low holds; high for
+                 at least 12.5 ns at 20 MS/s
 VDD   supply     1.8 V
 VSS   supply     ground
 ====  =========  ==================================================================

@@ -18,7 +18,8 @@ TOPP, TOPN     inout      the MSB top plates, which the bootstrapped switches sa
                           comparator reads
 P_UP[8:0]      input      capacitor k of the P side to VREFP and of the N side to VREFN
 P_DOWN[8:0]    input      capacitor k of the P side to VREFN and of the N side to VREFP
-TRACK          input      high holds both LSB top plates at VCM
+TRACK          input      high holds both LSB top plates at VCM; high for at least 12.5 ns at
+                          20 MS/s
 VREFP, VREFN   supply     1.4 V and 0.4 V, external to the tile
 VCM            supply     0.9 V
 VDD, VSS       supply     1.8 V and ground
@@ -251,3 +252,6 @@ Open items
 - At tt and ff_cold the MSB step does not settle inside DEL9's window at code 3, and at ss_hot
   the groups after the MSB need code 4 (Settling). The conversion rows of the core step
   will show which codes a conversion needs; the PMOS switches to VREFP are the ones to widen.
+- At ss, 1.62 V, -40 C the ADC fails: the DAC's transmission gates to VCM do not conduct, so the
+  capacitors on VCM float, and a conversion does not finish within a 20 MS/s period; the other
+  crossings have not been run yet.

@@ -16,7 +16,8 @@ port                                              direction  description
 ================================================  =========  ===========================================================
 CLK_SAMPLE                                        input      high tracks and holds the logic in its start state, the
                                                              falling edge starts a conversion, the rising edge
-                                                             registers the code
+                                                             registers the code; high for at least 12.5 ns at
+                                                             20 MS/s
 COMP_CLK                                          output     comparator clock, high evaluates and low resets
 COMP_P, COMP_N                                    input      comparator outputs, both low in reset
 VALID                                             input      high once the comparator has decided, low in reset
@@ -42,7 +43,8 @@ start state, every P_UP and P_DOWN is low and COMP_CLK is low. A conversion then
    of bit 9, which take COMP_P and COMP_N. The same VALID edge drops the start flag, so COMP_CLK
    falls.
 #. Capacitor 8 moves, P_DOWN[8] for a 1 and P_UP[8] for a 0. The comparator clears its outputs
-   and VALID 0.1 ns after COMP_CLK falls.
+   and VALID 0.42 ns after COMP_CLK falls at tt, 0.57 ns at ss_hot and 0.34 ns at ff_cold
+   (doc/comparator.rst).
 #. The even delay line, started by the same VALID edge, runs for the delay of DEL9. Its output
    rises once VALID is low, and COMP_CLK rises for bit 8.
 #. Bits 8 to 1 repeat steps 2 to 4, each moving capacitor b-1. The two lines take turns: the even
@@ -71,12 +73,13 @@ Comparator clock
 ~~~~~~~~~~~~~~~~
 
 COMP_CLK falls from the pointer (the start flag or a go flag), never straight from VALID. The
-comparator clears its outputs about 0.1 ns after its clock falls, so the decision register must
-have taken its data before then. The register's clock comes from the same pointer edge a few
-gates before COMP_CLK falls, and the hold margin in the tables below is the time from that clock
-to the comparator's output falling (review R13). A line's output gate, a kept o211a, rises only
-once VALID is low and then holds until its go flag falls, so the strobe keeps a four-phase
-handshake with the comparator even at code 0, where the line alone would not wait for it.
+comparator clears its outputs 0.42 ns after its clock falls at tt, 0.57 ns at ss_hot and 0.34 ns at
+ff_cold (doc/comparator.rst), so the decision register must have taken its data before then. The
+register's clock comes from the same pointer edge a few gates before COMP_CLK falls, and the hold
+margin in the tables below is the time from that clock to the comparator's output falling
+(review R13). A line's output gate, a kept o211a, rises only once VALID is low and then holds until
+its go flag falls, so the strobe keeps a four-phase handshake with the comparator even at code 0,
+where the line alone would not wait for it.
 
 COMP_CLK itself comes from one kept sky130_fd_sc_hd__o31a_4, which ORs the start flag and the two
 line outputs and gates them with ``converting``, the inverse of CLK_SAMPLE. That inverter sits in
@@ -161,11 +164,13 @@ DEL40  3     2.51 to 2.60  3.91 to 4.06  1.77 to 1.84
 DEL40  7     3.90 to 3.96  6.16 to 6.26  2.72 to 2.76
 =====  ====  ============  ============  ============
 
-Each code step adds a dlygate4sd1 and its stage gate, about 0.34 ns at tt, 0.56 ns at ss_hot and
-0.23 ns at ff_cold. At code 0 the strobe waits for VALID to fall rather than for the line, and
-VALID falls after COMP_CLK. After bit 9 COMP_CLK falls from the start flag through one gate, and
-after the other bits from a line's output through two, which is why DEL9 is the shortest group
-at code 0.
+The table holds with the characterisation's model comparator, which clears in 0.1 ns, and so do the
+code steps below. Each code step adds a dlygate4sd1 and its stage gate, about 0.34 ns at tt,
+0.56 ns at ss_hot and 0.23 ns at ff_cold. At code 0 the strobe waits for VALID to fall rather than
+for the line, and VALID falls after COMP_CLK. With the comparator's own clear the strobe waits for
+VALID at code 1 as well, so codes 0 and 1 give the same delay and window. After bit 9 COMP_CLK
+falls from the start flag through one gate, and after the other bits from a line's output through
+two, which is why DEL9 is the shortest group at code 0.
 
 The fixed part of the loop does not depend on the code. After VALID rises, the decision
 registers are clocked, their outputs switch, COMP_CLK falls and the switch outputs move. The hold
@@ -178,6 +183,9 @@ tt       0.39 to 0.46      0.84 to 1.25     0.79 to 1.02      1.41 to 1.83      
 ss_hot   0.62 to 0.73      1.35 to 1.89     1.22 to 1.58      2.17 to 2.77           0.67
 ff_cold  0.27 to 0.34      0.59 to 0.96     0.55 to 0.71      1.02 to 1.34           0.36
 =======  ================  ===============  ================  =====================  ==================
+
+The hold margin was taken with the model comparator's 0.1 ns clear. The comparator's own clear
+comes later and leaves a larger margin.
 
 Settling window
 ~~~~~~~~~~~~~~~
@@ -203,12 +211,12 @@ DEL40  3     0.68     1.14         0.44
 DEL40  7     2.09     3.42         1.39
 =====  ====  =======  ===========  ============
 
-At code 0 the switch outputs move with the strobe or just after it, so code 0 leaves the DAC no
-settling time at all, and "none" marks groups where the output had not moved when the comparator
-decided. The bench's ideal comparator then decides on the unmoved DAC and the code comes out
-wrong (767 reads as 768 at ss_hot). Code 1 adds one step to these figures, so the shortest code
-that settles anything is 1, and the defaults used here are 3. The DAC step takes its pin-to-plate
-delay out of these figures.
+The table, too, holds with the model comparator's 0.1 ns clear. At code 0 the switch outputs move
+with the strobe or just after it, so code 0 leaves the DAC no settling time at all, and "none"
+marks groups where the output had not moved when the comparator decided. The bench's ideal
+comparator then decides on the unmoved DAC and the code comes out wrong (767 reads as 768 at
+ss_hot). With the model comparator, code 1 adds one step to these figures. The defaults used here
+are 3. The DAC step takes its pin-to-plate delay out of these figures.
 
 Handshake and conversion time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
