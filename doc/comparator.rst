@@ -114,7 +114,7 @@ Over the 40 mismatch samples at tt of ``signoff sim signoff/sar_adc.toml compara
 on netlist e5f76ab70060, the offset is -0.79 mV on average with a standard deviation of 4.12 mV.
 It runs from -8.86 mV to 10.18 mV, so offset_every_sample reads 10.18 mV (limit 15). The mean
 plus three sigma is 11.57 mV and the mean minus three sigma -13.15 mV, and offset_3sigma reads the
-former (limit 15).
+latter, 1.85 mV inside its limits of -15 and 15 mV (the CI run at commit bcfc241 gives the same).
 
 The planted fault draws MINP with half its fingers (``tests/faults/comparator_input_half_width.patch``),
 in both views, so LVS still matches. Its offset comes out between 90.4 mV and 112.6 mV in all 40
